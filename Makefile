@@ -1,0 +1,30 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and several runs started together can cut a
+# netlist short unless undo is kept in memory
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/cells -N $*.spice $*.sch >/dev/null
+	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+clean:
+	rm -rf build
+
+.PHONY: sequencer
+all: sequencer
+
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.v build/sequencer/sequencer.spice &: rtl/sequencer.sv synth/sequencer.tcl
+	@mkdir -p build/sequencer
+	yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who were given only the specification and the
+plan, and a second time later against the same two documents. Each row below is a fault that a worked case showed.
+The last column names the run that now covers it. A row whose part is not built yet says so, and the part's
+rule stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 30 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With Rin equal to R, int1 and int3 swing 2 to 2.7 times full scale at -3 dBFS and clip.
+     - serious
+     - Rin and the resistor between the resonators are set by the loop synthesis so that every integrator's
+       99.9th-percentile peak at -3 dBFS stays below 0.46 V differential (Rin 12.3 kOhm, Rm 3.9 kOhm).
+     - ``make loop`` prints each integrator's peak, and a unit test holds it under 0.5 V; the modulator bench
+       prints the transistor outputs' peaks at tt.
+   * - DR2
+     - A Q floor of 40 to 46 costs 5.5 to 7 dB of SQNR and leaves the worst corner near 60 dB.
+     - serious
+     - Loaded op-amp gain of 49 to 56 dB and Q of 65 to 250 as design targets, ideal SQNR of at least 70 dB with
+       both zeros at fs/4, thermal floor of at most -74 dBFS.
+     - Loop synthesis (70.7 dB ideal peak SQNR with the rounded DAC sizes); resonator bench q_min at every corner;
+       noise bench (estimate from .noise).
+   * - DR3
+     - At ss_hot the bank's floor of 0.81 Cnom leaves f0 0.9 to 1.4% low at code 0.
+     - serious
+     - Bank from 0.77 to 1.25 Cnom with the op-amps' pull in the tuning budget.
+     - Trim bench at every corner, which prints the chosen code.
+   * - DR4
+     - A 250 ns envelope window swings 23 to 50% with the shaped quantization noise of resonator 1.
+     - serious
+     - Centred 2 us window, wake-up as the last exit from the 10% band, settled value over the last 8 us.
+     - Unit tests of the envelope code on a known step and an unsettled record; wakeup bench at every corner.
+   * - DR5
+     - With the iref diode opened in power-down, the forced 20 uA leaves through vdda and idd reads negative.
+     - serious
+     - pdnet shorts iref to vss through an NMOS and clamps the mirror gates.
+     - Powerdown bench at ff_hot, which prints iref's current and voltage.
+   * - DR6
+     - A 2300-clock modulator run takes about 54 minutes.
+     - serious
+     - The CI record is 1100 clocks (1024 samples) at tt; longer records are make targets.
+     - Modulator bench with its minutes setting; the measured rate is in the README.
+   * - DR7
+     - A minimum-length switch at vcm gets 0.54 V of drive at ss_cold against a threshold of 0.63 V.
+     - serious
+     - Long-channel reset and bank switches sized at ss_cold.
+     - Resonator and trim benches at ss_cold; the reset-hold figure is not yet a bench of its own.
+   * - DR8
+     - A 512-clock SNDR reads 8 to 35 dB low with a plain window and moves with the tone's phase at fs/4.
+     - moderate
+     - Tone fitted and removed at a fixed phase, residual read in band through a Blackman-Harris window with
+       each bin normalised for what the fit removed.
+     - Unit tests of the estimator on white noise of known level, on a halved tone and over three phases; the
+       model's use of it is not built yet.
+   * - DR9
+     - A resonator clipping in oscillation gives a decay ratio of 1.0.
+     - moderate
+     - Kick to a tenth of the swing, 1 us windows 3 us apart, and an error where the first amplitude exceeds
+       0.1 V per side.
+     - Unit tests on a decaying, a growing and a clipped sine; ringdown bench.
+   * - DR10
+     - With a fixed reference current fu moves 26% over the corners, so a lead sized at tt over-compensates.
+     - moderate
+     - Rz sized at the middle of the fu spread, long enough that its head resistance is a small share.
+     - Resonator bench at ff_cold and ss_hot.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 30 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - Q and the decay ratio judged at mid code can pass while the resonator oscillates at the corner's trimmed
+       code, where f0 and so the op-amps' lag differ.
+     - serious
+     - The resonator and ringdown benches search the corner's code and print the worse of mid and trimmed code.
+       The model is to take Q at the trimmed code.
+     - Resonator and ringdown benches at every corner; the model's part is not built yet.
+   * - DR12
+     - A linear, unlimited model cannot see op-amp compression or clipping, so the SNDR row can pass 7 dB above
+       the transistors.
+     - serious
+     - The model's integrators are to carry each op-amp's large-signal curve and output limit, extracted at
+       every corner, over the whole amplitude sweep.
+     - Not built yet: the model stands in the pending list with this rule.
+   * - DR13
+     - Capacitance-only extraction leaves out about 13 Ohm of wire in series with each bank, 0.011 rad over two
+       integrators, which takes Q from 67 to 39.
+     - serious
+     - The drawn resonator's extracted netlist is to carry the resistance of the nets in series with the
+       integrating capacitors, and Rz is to be sized with it.
+     - Not built yet: the drawn resonator stands in the pending list with this rule.

@@ -1,0 +1,91 @@
+"""Loop-filter benches shared by the trim, resonator, ring-down and supply-rejection commands."""
+
+from kimbp import trim
+from kimbp.bench import TUNE, bias_block, supplies, tune_sources
+from kimbp.envelope import decay_ratio
+from kimbp.response import fit_resonance, gain_at
+
+SWEEP = "ac lin 1601 4meg 12meg"
+MID_CODE = 0x80
+
+
+def loop_filter(code, decision=1, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0):
+    """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the DACs held at one
+    decision, the quantizer's preamp as the load on the summing node, bias and pdnet from bench levels."""
+    level = "{vdd}" if decision else "0"
+    other = "0" if decision else "{vdd}"
+    return "\n".join([
+        supplies(ac_supply=ac_supply), bias_block(), tune_sources(code),
+        f"vinp inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
+        f"vinn inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
+        f"vd d_source 0 {level}", "rd d_source d 50", f"vdb db_source 0 {other}", "rdb db_source db 50",
+        f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
+        "xload sump sumn prep pren nbias pd_analog vdda 0 preamp",
+    ])
+
+
+DIFFERENCE = {name: f"(v(xloop.{name}p)-v(xloop.{name}n))" for name in ("o1", "o2", "o3", "o4")}
+
+
+def resonator_responses(sim, code, tag="ac"):
+    """res1 from the input to its second output, and res2 from res1's output to its own, with f0 and Q of each."""
+    body = loop_filter(code) + f"""
+.control
+{SWEEP}
+let first = {DIFFERENCE['o2']}/(v(inp)-v(inn))
+let second = {DIFFERENCE['o4']}/{DIFFERENCE['o2']}
+wrdata {tag}.dat real(first) imag(first) real(second) imag(second)
+.endc
+"""
+    sim.run(tag, body)
+    data = sim.table(f"{tag}.dat", 4)
+    frequency = data[:, 0]
+    responses = [data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]]
+    fits = [fit_resonance(frequency, response) for response in responses]
+    return frequency, responses, fits
+
+
+def trimmed_code(sim):
+    """The corner's own code by coarse then fine search on both resonators' f0."""
+    return trim.search(lambda code: tuple(f0 for f0, _ in resonator_responses(sim, code, f"trim_{code}")[2]))
+
+
+def supply_gain(sim, code, decision):
+    """Gain from vdda to res1's differential output, and from the input to it, at 8 MHz."""
+    body = loop_filter(code, decision, inputs=("dc 0 ac 0", "dc 0 ac 0"), ac_supply=1.0) + f"""
+.control
+ac lin 41 7.9meg 8.1meg
+let supply = {DIFFERENCE['o2']}
+wrdata supply_{decision}.dat real(supply) imag(supply)
+alter vsupply ac=0
+alter vinp ac=0.5
+alter vinn ac=-0.5
+ac lin 41 7.9meg 8.1meg
+let signal = {DIFFERENCE['o2']}/(v(inp)-v(inn))
+wrdata signal_{decision}.dat real(signal) imag(signal)
+.endc
+"""
+    sim.run(f"psrr_{decision}", body)
+    gains = []
+    for name in (f"supply_{decision}.dat", f"signal_{decision}.dat"):
+        data = sim.table(name, 1)
+        gains.append(gain_at(data[:, 0], data[:, 1] + 1j * data[:, 3], trim.TARGET))
+    return gains
+
+
+def ringdown_ratio(sim, code, tag):
+    """Free decay of both resonators after a 30 ns input kick, the worse of the two ratios."""
+    kick_end = 0.3e-6
+    kick = ("pulse(0 0.1 270n 1n 1n 28n 1)", "pulse(0 -0.1 270n 1n 1n 28n 1)")
+    body = loop_filter(code, inputs=kick) + f"""
+.control
+save xloop.o2p xloop.o2n xloop.o4p xloop.o4n
+tran 1n 4.6u
+let first = {DIFFERENCE['o2']}/2
+let second = {DIFFERENCE['o4']}/2
+wrdata {tag}.dat first second
+.endc
+"""
+    sim.run(tag, body)
+    data = sim.table(f"{tag}.dat", 2)
+    return max(decay_ratio(data[:, 0], data[:, column], kick_end) for column in (1, 3))

@@ -1,0 +1,85 @@
+"""Whole-macro transients shared by the wake-up and modulator benches."""
+
+import time as clock
+
+import numpy as np
+
+from kimbp.bench import TUNE, supplies, tune_sources
+from kimbp.envelope import falling_edge, uniform
+from kimbp.spectrum import MeasurementError
+
+FS = 32e6
+PERIOD = 1 / FS
+FULL_SCALE = 0.5
+OUTPUTS = ("o1", "o2", "o3", "o4")
+
+
+def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0):
+    """kimbp with the sequencer: 32 MHz clock and pd through 50 Ohm with 100 ps edges, a tone on vcm through
+    50 Ohm, dout loaded by a kit buffer on vddd."""
+    amplitude = FULL_SCALE * 10 ** (level_dbfs / 20) / 2
+    high = PERIOD / 2 - 100e-12
+    saves = " ".join(f"xkimbp.xloop.{name}p xkimbp.xloop.{name}n" for name in OUTPUTS)
+    differences = " ".join(f"(v(xkimbp.xloop.{name}p)-v(xkimbp.xloop.{name}n))" for name in OUTPUTS)
+    return "\n".join([
+        supplies(digital=True), tune_sources(code),
+        f"vclk clk_source 0 pulse(0 {{vddd}} 0 100p 100p {high:.4e} {PERIOD:.6e})", "rclk clk_source clk 50",
+        f"vpd pd_source 0 pwl(0 {{vddd}} {release:.4e} {{vddd}} {release + 100e-12:.4e} 0)", "rpd pd_source pd 50",
+        f"vinp inp_source vcm sin(0 {amplitude:.5f} {tone:.6e} 0 0 {phase_deg})", "rinp inp_source inp 50",
+        f"vinn inn_source vcm sin(0 {-amplitude:.5f} {tone:.6e} 0 0 {phase_deg})", "rinn inn_source inn 50",
+        f"xkimbp inp inn iref_pin clk pd {TUNE} dout ready vcm vdda vddd 0 kimbp",
+        "xnext dout_next dout vddd 0 sg13g2_buf_1",
+        ".control",
+        f"save pd dout clk {saves} vsupply#branch vdigital#branch",
+        f"tran 0.5n {stop:.4e}",
+        f"wrdata {tag}.dat v(pd) v(dout) v(clk) {differences} i(vsupply) i(vdigital)",
+        ".endc",
+    ])
+
+
+class Record:
+    """A macro transient read back: time, pd, dout, clk, resonator outputs and supply currents."""
+
+    def __init__(self, sim, tag):
+        data = sim.table(f"{tag}.dat", 9)
+        self.time = data[:, 0]
+        self.pd, self.dout, self.clk = data[:, 1], data[:, 3], data[:, 5]
+        self.outputs = {name: data[:, 7 + 2 * index] for index, name in enumerate(OUTPUTS)}
+        self.analog_current = -data[:, 15]
+        self.digital_current = -data[:, 17]
+        self.vdd = sim.vdd
+
+    def release(self):
+        return falling_edge(self.time, self.pd, self.vdd / 2)
+
+    def bits(self, first_edge, count):
+        """dout at count rising clock edges from first_edge; it changes half a period away from them."""
+        edges = first_edge + PERIOD * np.arange(count)
+        if edges[-1] > self.time[-1]:
+            raise MeasurementError("record ends before the last sample")
+        levels = np.interp(edges, self.time, self.dout)
+        if np.any(np.abs(levels - self.vdd / 2) < 0.3 * self.vdd):
+            raise MeasurementError("dout is between levels at a sampling edge")
+        return np.where(levels > self.vdd / 2, 1.0, -1.0)
+
+    def last_bits(self, count):
+        last_edge = np.floor(self.time[-1] / PERIOD - 1e-6) * PERIOD
+        return self.bits(last_edge - PERIOD * (count - 1), count)
+
+    def average_power(self, start):
+        grid, analog = uniform(self.time, self.analog_current, 0.1e-9)
+        _, digital = uniform(self.time, self.digital_current, 0.1e-9)
+        inside = grid >= start
+        return float(self.vdd * (analog[inside].mean() + digital[inside].mean()))
+
+    def output_peaks(self, start):
+        inside = self.time >= start
+        return {name: float(np.abs(value[inside]).max()) for name, value in self.outputs.items()}
+
+
+class Timer:
+    def __init__(self):
+        self.start = clock.perf_counter()
+
+    def seconds(self):
+        return clock.perf_counter() - self.start

@@ -1,0 +1,27 @@
+.subckt loop_filter inp inn sump sumn d db tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 reset vcm nbias pbias
++ pd vdda vss
+
+* resonator 1 with its input resistors
+xrinp inp vg1p vss rppd w=1u l={r_in_length} b=0 m=1
+xrinn inn vg1n vss rppd w=1u l={r_in_length} b=0 m=1
+xres1 vg1p vg1n o1p o1n vg2p vg2n o2p o2n tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 reset vcm nbias pd
++ vdda vss res1
+
+* a1 is positive, so DAC1 is wired to subtract
+xdac1 d db vg1n vg1p nbias pbias pd vdda vss dac m={abs(dac1_units)}
+
+* resonator 2 fed from resonator 1 through rm
+xrmp o2p vg3p vss rppd w=1u l={r_mid_length} b=0 m=1
+xrmn o2n vg3n vss rppd w=1u l={r_mid_length} b=0 m=1
+xres2 vg3p vg3n o3p o3n vg4p vg4n o4p o4n tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 reset vcm nbias pd
++ vdda vss res2
+
+* a3 and a4 are negative, so DAC3 and DAC4 add
+xdac3 d db vg3p vg3n nbias pbias pd vdda vss dac m={abs(dac3_units)}
+xdac4 d db vg4p vg4n nbias pbias pd vdda vss dac m={abs(dac4_units)}
+
+* quantizer summing node, a5 negative
+xrsp o4p sump vss rppd w=1u l={r_sum_length} b=0 m=1
+xrsn o4n sumn vss rppd w=1u l={r_sum_length} b=0 m=1
+xdac5 d db sump sumn nbias pbias pd vdda vss dac m={abs(dac5_units)}
+.ends

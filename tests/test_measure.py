@@ -1,0 +1,195 @@
+import math
+
+import numpy as np
+import pytest
+
+from kimbp import envelope, response, trim
+from kimbp.spectrum import MeasurementError, fit_tone, sndr_fft, sndr_fitted
+
+BAND = (0.25 - 1 / 256, 0.25 + 1 / 256)
+
+
+def tone_with_noise(count, amplitude, sigma, frequency, seed=3, phase=0.4):
+    generator = np.random.default_rng(seed)
+    index = np.arange(count)
+    return amplitude * np.cos(2 * np.pi * frequency * index + phase) + sigma * generator.standard_normal(count)
+
+
+def expected_sndr(amplitude, sigma, band=BAND):
+    return 10 * np.log10(amplitude ** 2 / 2 / (sigma ** 2 * 2 * (band[1] - band[0])))
+
+
+@pytest.mark.parametrize("sigma", [0.01, 0.05])
+def test_long_record_sndr_matches_white_noise(sigma):
+    count = 16384
+    record = tone_with_noise(count, 0.5, sigma, 0.25 + 17 / count)
+    assert sndr_fft(record, BAND) == pytest.approx(expected_sndr(0.5, sigma), abs=0.7)
+
+
+@pytest.mark.parametrize("count", [512, 1024])
+def test_short_record_sndr_matches_white_noise(count):
+    # a few in-band bins scatter by several dB, so the noise read is averaged over seeds as power
+    readings = [sndr_fitted(tone_with_noise(count, 0.5, 0.02, 0.25, seed=seed), 0.25, BAND) for seed in range(32)]
+    average = -10 * np.log10(np.mean(10 ** (-np.array(readings) / 10)))
+    assert average == pytest.approx(expected_sndr(0.5, 0.02), abs=1.0)
+
+
+def test_short_record_catches_halved_amplitude():
+    full = sndr_fitted(tone_with_noise(512, 0.5, 0.02, 0.25), 0.25, BAND)
+    half = sndr_fitted(tone_with_noise(512, 0.25, 0.02, 0.25), 0.25, BAND)
+    assert full - half == pytest.approx(6.02, abs=0.3)
+
+
+def test_short_record_ignores_tone_phase():
+    readings = [sndr_fitted(tone_with_noise(512, 0.5, 0.02, 0.25, phase=phase), 0.25, BAND) for phase in (0, 0.8, 1.6)]
+    assert max(readings) - min(readings) < 0.2
+
+
+def test_short_record_keeps_out_of_band_noise_out():
+    count = 512
+    index = np.arange(count)
+    strong_outside = np.cos(2 * np.pi * (0.25 + 20 / count) * index)
+    record = tone_with_noise(count, 0.5, 1e-4, 0.25) + strong_outside
+    assert sndr_fitted(record, 0.25, BAND) > 60
+
+
+def test_fit_tone_recovers_amplitude_and_phase():
+    index = np.arange(256)
+    amplitude, phase, offset, _ = fit_tone(0.3 * np.cos(2 * np.pi * 0.2 * index + 0.5) + 0.1, 0.2)
+    assert (amplitude, phase, offset) == pytest.approx((0.3, 0.5, 0.1), abs=1e-9)
+
+
+@pytest.mark.parametrize("bad", [[], [1.0, math.nan] * 300, np.zeros((2, 300))])
+def test_spectrum_rejects_garbled_records(bad):
+    with pytest.raises(MeasurementError):
+        sndr_fitted(bad, 0.25, BAND)
+    with pytest.raises(MeasurementError):
+        sndr_fft(bad, BAND)
+
+
+def resonator(frequency, f0, q, lowpass=True):
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * f0
+    return (w0 ** 2 if lowpass else s * w0 / q) / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+@pytest.mark.parametrize("lowpass", [True, False])
+@pytest.mark.parametrize("f0,q", [(8e6, 80.0), (7.6e6, 45.0), (8.3e6, -120.0)])
+def test_resonance_fit_recovers_f0_and_q(f0, q, lowpass):
+    frequency = np.linspace(6e6, 10e6, 801)
+    fitted_f0, fitted_q = response.fit_resonance(frequency, resonator(frequency, f0, q, lowpass))
+    assert fitted_f0 == pytest.approx(f0, rel=1e-4)
+    assert fitted_q == pytest.approx(q, rel=1e-3)
+
+
+def test_resonance_fit_rejects_garbled_input():
+    frequency = np.linspace(6e6, 10e6, 101)
+    with pytest.raises(MeasurementError):
+        response.fit_resonance(frequency[::-1], resonator(frequency, 8e6, 50))
+    with pytest.raises(MeasurementError):
+        response.fit_resonance(frequency, np.full(101, np.nan))
+    with pytest.raises(MeasurementError):
+        response.fit_resonance(frequency[:3], resonator(frequency[:3], 8e6, 50))
+
+
+def test_rejection_takes_the_worse_supply_state_in_either_order():
+    assert response.rejection_db([(10.0, 0.01), (10.0, 0.1)]) == pytest.approx(40.0)
+    assert response.rejection_db([(10.0, 0.1), (10.0, 0.01)]) == pytest.approx(40.0)
+    assert response.rejection_db([(5.0, 0.01), (10.0, 0.01)]) == pytest.approx(20 * math.log10(500))
+    with pytest.raises(MeasurementError):
+        response.rejection_db([])
+    with pytest.raises(MeasurementError):
+        response.rejection_db([(10.0, math.nan)])
+    with pytest.raises(MeasurementError):
+        response.rejection_db([(10.0, -0.1)])
+
+
+def test_gain_at_interpolates_and_refuses_outside():
+    frequency = np.array([7e6, 8e6, 9e6])
+    assert response.gain_at(frequency, np.array([1, 10, 1]), 8e6) == pytest.approx(10)
+    with pytest.raises(MeasurementError):
+        response.gain_at(frequency, np.array([1, 10, 1]), 10e6)
+
+
+def stepped_tone(step_time, settle, end=14e-6, rate=320e6, frequency=8e6, noise=0.0):
+    time = np.arange(0, end, 1 / rate)
+    amplitude = np.where(time < step_time, 0.0, 1 - np.exp(-(time - step_time) / settle))
+    generator = np.random.default_rng(5)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time) + noise * generator.standard_normal(time.size)
+
+
+def test_settling_time_of_a_known_step():
+    # with a 2 us centred window a clean step enters the 10% band 0.9 us after the step plus the tone's own rise
+    time, value = stepped_tone(2e-6, 0.05e-6)
+    centre, amplitude = envelope.envelope(time, value, 8e6, 2e-6)
+    settle, level = envelope.settling_time(centre, amplitude, 1e-6, 8e-6)
+    assert level == pytest.approx(1.0, abs=0.01)
+    assert settle == pytest.approx(1.9e-6, abs=0.08e-6)
+
+
+def test_settling_time_grows_with_the_step():
+    times = []
+    for settle in (0.1e-6, 0.4e-6):
+        time, value = stepped_tone(2e-6, settle)
+        centre, amplitude = envelope.envelope(time, value, 8e6, 2e-6)
+        times.append(envelope.settling_time(centre, amplitude, 1e-6, 8e-6)[0])
+    # the 2 us window smears the envelope, so the 0.7 us longer 10% settling shows as about 0.4 us
+    assert 0.25e-6 < times[1] - times[0] < 0.5e-6
+
+
+def test_settling_rejects_unsettled_and_short_records():
+    time, value = stepped_tone(2e-6, 5e-6)
+    centre, amplitude = envelope.envelope(time, value, 8e6, 2e-6)
+    with pytest.raises(MeasurementError):
+        envelope.settling_time(centre, amplitude, 1e-6, 8e-6)
+    with pytest.raises(MeasurementError):
+        envelope.envelope(time[:100], value[:100], 8e6, 2e-6)
+
+
+def test_falling_edge_is_not_the_rising_one():
+    time = np.linspace(0, 10, 1001)
+    level = np.where((time > 2) & (time < 6), 1.0, 0.0)
+    assert envelope.falling_edge(time, level, 0.5) == pytest.approx(6.0, abs=0.011)
+    with pytest.raises(MeasurementError):
+        envelope.falling_edge(time, np.zeros_like(time), 0.5)
+
+
+def test_decay_ratio_of_a_known_decay_growth_and_clip():
+    time = np.arange(0, 6e-6, 1 / 320e6)
+    tau = 3e-6 / np.log(2)
+    decaying = 0.05 * np.exp(-time / tau) * np.sin(2 * np.pi * 7.7e6 * time)
+    assert envelope.decay_ratio(time, decaying, 0.5e-6) == pytest.approx(0.5, rel=0.02)
+    growing = 0.02 * np.exp(time / tau) * np.sin(2 * np.pi * 7.7e6 * time)
+    assert envelope.decay_ratio(time, growing, 0.5e-6) == pytest.approx(2.0, rel=0.02)
+    clipped = np.clip(10 * np.sin(2 * np.pi * 8e6 * time), -0.25, 0.25)
+    with pytest.raises(MeasurementError):
+        envelope.decay_ratio(time, clipped, 0.5e-6)
+    with pytest.raises(MeasurementError):
+        envelope.decay_ratio(time[:100], decaying[:100], 0.5e-6)
+
+
+def linear_bank(offsets):
+    """Two resonators whose f0 falls 0.1% per code from the given fractions above 8 MHz at code 0."""
+    return lambda code: tuple(8e6 * (1 + offset) * (1 - 0.001 * code) for offset in offsets)
+
+
+@pytest.mark.parametrize("offsets", [(0.128, 0.128), (0.130, 0.126), (0.126, 0.130)])
+def test_trim_finds_the_code_in_either_order(offsets):
+    measure = linear_bank(offsets)
+    code, error, frequencies, _ = trim.search(measure)
+    best = min(range(256), key=lambda c: trim.worst_error_pct(measure(c)))
+    assert trim.worst_error_pct(measure(code)) == pytest.approx(trim.worst_error_pct(measure(best)), abs=0.051)
+    assert error < 0.3
+    assert frequencies == measure(code)
+
+
+def test_trim_refuses_a_bank_that_runs_the_wrong_way_or_fails():
+    with pytest.raises(MeasurementError):
+        trim.search(lambda code: (8e6 * (1 + 0.001 * code),))
+    with pytest.raises(MeasurementError):
+        trim.search(lambda code: (math.nan,))
+
+
+def test_worst_error_takes_the_larger_in_either_order():
+    assert trim.worst_error_pct([8.08e6, 7.96e6]) == pytest.approx(1.0)
+    assert trim.worst_error_pct([7.96e6, 8.08e6]) == pytest.approx(1.0)
