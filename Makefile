@@ -28,3 +28,26 @@ sequencer: build/sequencer/sequencer.spice
 build/sequencer/sequencer.v build/sequencer/sequencer.spice &: rtl/sequencer.sv synth/sequencer.tcl
 	@mkdir -p build/sequencer
 	yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
+
+.PHONY: loop probe test modulator
+
+# loop-gain probe copy of the op-amp for the stability bench
+probe: build/cells/opamp_probe.spice
+
+build/cells/opamp_probe.spice: build/cells/opamp.spice kimbp/probe.py
+	python3 -m kimbp.probe $< $@ opamp outp outn
+
+loop:
+	python3 -m kimbp.loop --write spice/loop_values.spice
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all probe
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "pending items (signoff/pending):"; cat signoff/pending
+
+modulator: all
+	signoff sim signoff/kimbp.toml modulator --corner tt
+	cp build/signoff/kimbp.sim.modulator/spec/modulator/tt/spectrum.png build/modulator_spectrum.png
+	@echo "spectrum written to build/modulator_spectrum.png"

@@ -10,7 +10,7 @@ one and two op-amp resonators, section 4.2, and its appendix B.3):
 
 import argparse
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -55,7 +55,6 @@ class Loop:
     b: float = 1.0
     g: tuple = (G, G)
     integrator: float = A
-    scale: np.ndarray = field(default_factory=lambda: np.ones(4))
 
     def matrices(self):
         """State matrix over x1..x4 and the columns for u and y."""
@@ -120,7 +119,7 @@ def input_weight(a, frequency=0.25):
     return a[0] * abs(np.exp(-s * DELAY) * (1 - np.exp(-s)) / s)
 
 
-def simulate(loop, amplitude, count, frequency=None, phase=0.3, seed=1, noise=0.0):
+def simulate(loop, amplitude, count, frequency=None, phase=0.3):
     """Exact transient of the CT loop with a sine input; returns the decisions and the states at the samples."""
     frequency = frequency or 0.25 + 3 / count
     state, drive, feedback = loop.matrices()
@@ -130,7 +129,6 @@ def simulate(loop, amplitude, count, frequency=None, phase=0.3, seed=1, noise=0.
     matrix[:4, :4], matrix[:4, 4], matrix[:4, 6] = state, drive, feedback
     matrix[4, 5], matrix[5, 4] = -omega, omega
     half = linalg.expm(matrix * 0.5)
-    generator = np.random.default_rng(seed)
     x = np.zeros(size)
     x[4], x[5] = amplitude * np.sin(phase), amplitude * np.cos(phase)
     decisions, states = np.zeros(count), np.zeros((count, 4))
@@ -139,7 +137,7 @@ def simulate(loop, amplitude, count, frequency=None, phase=0.3, seed=1, noise=0.
         x[6] = history[-2]
         x = half @ x
         states[n] = x[:4]
-        quantizer = x[3] - loop.a[4] * history[-2] + noise * generator.standard_normal()
+        quantizer = x[3] - loop.a[4] * history[-2]
         decisions[n] = 1.0 if quantizer >= 0 else -1.0
         x = half @ x
         history.append(decisions[n])
@@ -189,7 +187,7 @@ def realise(a, peak1, peak3, rs_target=5e3):
     return circuit, (k1, k3)
 
 
-def sweep(loop, amplitudes_db, count=65536):
+def sweep(loop, amplitudes_db, count=16384):
     results = []
     for level in amplitudes_db:
         bits, _ = simulate(loop, 10 ** (level / 20), count)
@@ -197,7 +195,7 @@ def sweep(loop, amplitudes_db, count=65536):
     return np.array(results)
 
 
-def peaks(loop, level_db=-3.0, count=65536, percentile=99.9):
+def peaks(loop, level_db=-3.0, count=16384, percentile=99.9):
     _, states = simulate(loop, 10 ** (level_db / 20), count)
     return np.percentile(np.abs(states), percentile, axis=0)
 
@@ -222,7 +220,7 @@ def write_values(circuit, scales, path, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="synthesise and scale the kimbp loop")
     parser.add_argument("--write", help="SPICE parameter file to write")
-    parser.add_argument("--count", type=int, default=65536)
+    parser.add_argument("--count", type=int, default=16384)
     options = parser.parse_args(argv)
 
     a = synthesize()
