@@ -5,15 +5,24 @@ from kimbp.bench import TUNE, bias_block, supplies, tune_sources
 from kimbp.envelope import decay_ratio
 from kimbp.response import fit_resonance, gain_at
 
-SWEEP = "ac lin 1601 4meg 12meg"
 MID_CODE = 0x80
 
+# Newton fails on the loop filter's operating point at every corner and ngspice's own fallback runs 10 us of
+# transient, so go straight to a short transient operating point.
+OPERATING_POINT = "optran 0 0 0 10n 0.6u 0"
 
-def loop_filter(code, decision=1, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0):
-    """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the DACs held at one
-    decision, the quantizer's preamp as the load on the summing node, bias and pdnet from bench levels."""
-    level = "{vdd}" if decision else "0"
-    other = "0" if decision else "{vdd}"
+# A DAC held at one decision pushes each resonator off zero, and the ring from that step decays over Q/(pi f0),
+# so the supply benches let it settle longer.
+SETTLED_OPERATING_POINT = "optran 0 0 0 10n 2u 0"
+
+
+def loop_filter(code, decision=None, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0):
+    """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the quantizer's
+    preamp as the load on the summing node, bias and pdnet from bench levels. The DACs are held at one decision,
+    or with no decision given, with both switches on, which is the mean of the two and rests the resonators at
+    zero as the running loop does on average."""
+    level = "0" if decision == 0 else "{vdd}"
+    other = "0" if decision == 1 else "{vdd}"
     return "\n".join([
         supplies(ac_supply=ac_supply), bias_block(), tune_sources(code),
         f"vinp inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
@@ -31,7 +40,21 @@ def resonator_responses(sim, code, tag="ac"):
     """res1 from the input to its second output, and res2 from res1's output to its own, with f0 and Q of each."""
     body = loop_filter(code) + f"""
 .control
-{SWEEP}
+{OPERATING_POINT}
+ac lin 161 4meg 12meg
+let magnitude = mag({DIFFERENCE['o2']})
+let peak = vecmax(magnitude)
+let index = 0
+let found = 0
+while index < length(magnitude)
+  if magnitude[index] = peak
+    let found = index
+  end
+  let index = index + 1
+end
+let low = frequency[found] * 0.95
+let high = frequency[found] * 1.05
+ac lin 201 $&low $&high
 let first = {DIFFERENCE['o2']}/(v(inp)-v(inn))
 let second = {DIFFERENCE['o4']}/{DIFFERENCE['o2']}
 wrdata {tag}.dat real(first) imag(first) real(second) imag(second)
@@ -54,6 +77,7 @@ def supply_gain(sim, code, decision):
     """Gain from vdda to res1's differential output, and from the input to it, at 8 MHz."""
     body = loop_filter(code, decision, inputs=("dc 0 ac 0", "dc 0 ac 0"), ac_supply=1.0) + f"""
 .control
+{SETTLED_OPERATING_POINT}
 ac lin 41 7.9meg 8.1meg
 let supply = {DIFFERENCE['o2']}
 wrdata supply_{decision}.dat real(supply) imag(supply)
@@ -79,6 +103,7 @@ def ringdown_ratio(sim, code, tag):
     kick = ("pulse(0 0.1 270n 1n 1n 28n 1)", "pulse(0 -0.1 270n 1n 1n 28n 1)")
     body = loop_filter(code, inputs=kick) + f"""
 .control
+{OPERATING_POINT}
 save xloop.o2p xloop.o2n xloop.o4p xloop.o4n
 tran 1n 4.6u
 let first = {DIFFERENCE['o2']}/2

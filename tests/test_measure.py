@@ -168,19 +168,28 @@ def test_decay_ratio_of_a_known_decay_growth_and_clip():
         envelope.decay_ratio(time[:100], decaying[:100], 0.5e-6)
 
 
-def linear_bank(offsets):
-    """Two resonators whose f0 falls 0.1% per code from the given fractions above 8 MHz at code 0."""
-    return lambda code: tuple(8e6 * (1 + offset) * (1 - 0.001 * code) for offset in offsets)
+def bank(offsets, pull=0.0, bend=0.0):
+    """Two resonators on a coarse and fine bank (3.2% and 0.25% of C a step from 0.77), each off by its offset,
+    with an op-amp pull that grows with the capacitance and a bend away from 1/sqrt(C)."""
+
+    def measure(code):
+        capacitance = 0.77 + 0.032 * (code >> 4) + 0.0025 * (code & 15)
+        shape = (1 - pull * capacitance) * (1 + bend * (capacitance - 1) ** 2)
+        return tuple(8e6 * (1 + offset) / np.sqrt(capacitance) * shape for offset in offsets)
+
+    return measure
 
 
-@pytest.mark.parametrize("offsets", [(0.128, 0.128), (0.130, 0.126), (0.126, 0.130)])
-def test_trim_finds_the_code_in_either_order(offsets):
-    measure = linear_bank(offsets)
-    code, error, frequencies, _ = trim.search(measure)
+@pytest.mark.parametrize("offsets,pull,bend", [((0.0, 0.0), 0.0, 0.0), ((0.004, -0.004), 0.0, 0.0),
+                                               ((-0.004, 0.004), 0.02, 0.0), ((0.1, 0.09), 0.02, 0.0),
+                                               ((0.0, -0.003), 0.08, 0.4)])
+def test_trim_finds_the_best_code_in_either_order(offsets, pull, bend):
+    measure = bank(offsets, pull, bend)
+    code, error, frequencies, tried = trim.search(measure)
     best = min(range(256), key=lambda c: trim.worst_error_pct(measure(c)))
-    assert trim.worst_error_pct(measure(code)) == pytest.approx(trim.worst_error_pct(measure(best)), abs=0.051)
-    assert error < 0.3
+    assert error == pytest.approx(trim.worst_error_pct(measure(best)), abs=0.06)
     assert frequencies == measure(code)
+    assert len(tried) <= 12
 
 
 def test_trim_refuses_a_bank_that_runs_the_wrong_way_or_fails():
@@ -188,6 +197,8 @@ def test_trim_refuses_a_bank_that_runs_the_wrong_way_or_fails():
         trim.search(lambda code: (8e6 * (1 + 0.001 * code),))
     with pytest.raises(MeasurementError):
         trim.search(lambda code: (math.nan,))
+    with pytest.raises(MeasurementError):
+        trim.search(lambda code: ())
 
 
 def test_worst_error_takes_the_larger_in_either_order():
