@@ -28,7 +28,7 @@ BAND = (0.25 - 0.5 / (2 * OSR), 0.25 + 0.5 / (2 * OSR))
 # circuit
 R = 5e3
 FULL_SCALE = 0.5
-DAC_UNIT = 2.5e-6
+DAC_UNIT = 5e-6
 SWING = 0.5
 
 
@@ -161,14 +161,14 @@ class Circuit:
 
 
 def realise(a, peak1, peak3, rs_target=5e3):
-    """Resistors and DAC unit counts that fit the unscaled state peaks into the swing.
+    """Resistors and DAC sizes, in half units, that fit the unscaled state peaks into the swing.
 
     With RC = 1/(A fs): Rin = R Vfs / (k1 b), Rm = R k1 / k3, I = k a / R and I5 = k3 a5 / Rs, for state scales k1
     (res1) and k3 (res2) in volts per unit state. k1 and k3 are lowered from their swing limits until DAC1 and DAC4
-    are whole units, Rs is set so that DAC5 is exact, and only DAC3 is rounded; the loop is then rebuilt from
+    are whole half units, Rs is set so that DAC5 is exact, and only DAC3 is rounded; the loop is then rebuilt from
     the rounded currents.
     """
-    half = DAC_UNIT
+    half = DAC_UNIT / 2
     b = input_weight(a)
     target = 0.92 * SWING
     count1 = np.floor(target / peak1 * abs(a[0]) / R / half)
@@ -183,7 +183,7 @@ def realise(a, peak1, peak3, rs_target=5e3):
     rounded = np.array([counts["dac1"] * half * R / k1, 0, counts["dac3"] * half * R / k3,
                         counts["dac4"] * half * R / k3, counts["dac5"] * half * rs / k3])
     circuit = Circuit(Loop(rounded, b=b), R * FULL_SCALE / (k1 * b), R * k1 / k3, rs,
-                      {name: int(count) for name, count in counts.items()})
+                      {name: count / 2 for name, count in counts.items()})
     return circuit, (k1, k3)
 
 
@@ -211,7 +211,7 @@ def write_values(circuit, scales, path, command):
              ".param " + " ".join(f"{name}_length={rppd_length(value):.2f}u" for name, value in
                                   (("r_int", R), ("r_fb", R / G), ("r_in", circuit.rin), ("r_mid", circuit.rm), ("r_sum", circuit.rs))),
              f".param c_nom={1 / (A * FS * R):.4e} dac_unit={DAC_UNIT:.3g}",
-             "* signed counts of DAC units, used as m; a negative count swaps the DAC's outputs"]
+             "* signed DAC sizes in units, used as m; a half unit is a cell at half width"]
     lines += [f".param {name}_units={count:g}" for name, count in circuit.units.items()]
     lines += [f"* state scale res1 {scales[0]:.4f} V, res2 {scales[1]:.4f} V per unit state"]
     Path(path).write_text("\n".join(lines) + "\n")

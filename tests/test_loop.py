@@ -57,6 +57,6 @@ def test_committed_values_are_the_synthesis_output(design, tmp_path):
 
 
 def test_dac_signs_match_the_loop_filter_wiring():
-    values = dict(re.findall(r"(dac\d)_units=(-?\d+)", (ROOT / "spice/loop_values.spice").read_text()))
-    signs = {name: int(count) > 0 for name, count in values.items()}
+    values = dict(re.findall(r"(dac\d)_units=(-?[0-9.]+)", (ROOT / "spice/loop_values.spice").read_text()))
+    signs = {name: float(count) > 0 for name, count in values.items()}
     assert signs == {"dac1": True, "dac3": False, "dac4": False, "dac5": False}
