@@ -1,0 +1,191 @@
+import sys
+
+import numpy as np
+
+from kimbp import stability
+from kimbp.bench import ROOT, SimulationError, Simulator
+from kimbp.loop_benches import MID_CODE, OPERATING_POINT, loop_filter
+from kimbp.spectrum import MeasurementError
+
+AMPLIFIERS = {"res1_int1": ("res1", "xint1"), "res1_int2": ("res1", "xint2"),
+              "res2_int1": ("res2", "xint1"), "res2_int2": ("res2", "xint2")}
+LEVELS = {"integrator": "spice/integrator.spice", "resonator": "spice/resonator.spice",
+          "loop_filter": "spice/loop_filter.spice"}
+SWEEP = "ac dec 40 1meg 10g"
+
+# The resonator's own pole pair at f0 puts a notch in each op-amp's differential loop gain, with two unity
+# crossings near f0 whose margin is the resonator's damping, which the resonator and ringdown rows judge. Read
+# the op-amp's own crossing from 20 MHz up, twice the highest untrimmed f0 (10 MHz at ff_cold).
+FLOORS = {"dm": 20e6, "cm": 0.0}
+
+# break at the top level, load side positive
+BREAK = """vbreakp breakp breakp_drain dc 0 ac 0
+vbreakn breakn breakn_drain dc 0 ac 0
+ibreakp 0 injectp dc 0 ac 0
+vinjectp injectp breakp 0
+ibreakn 0 injectn dc 0 ac 0
+vinjectn injectn breakn 0"""
+
+# injecting sources and recorded vectors of each run
+RUNS = {"voltage": ("vbreak", ["v(breakp)", "v(breakn)", "v(breakp_drain)", "v(breakn_drain)"]),
+        "current": ("ibreak", ["-i(vbreakp)", "-i(vbreakn)", "i(vinjectp)", "i(vinjectn)"])}
+SIGNS = {"dm": (0.5, -0.5), "cm": (1, 1)}
+
+
+def subcircuits(text):
+    """Logical lines of each subcircuit in a SPICE file, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = [line]
+        elif current:
+            found[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return found
+
+
+def ports(lines):
+    return [word for word in lines[0].split()[2:] if "=" not in word]
+
+
+def break_level(lines, instance, child, drains, name, probe_child, outputs=False):
+    """A copy of a subcircuit, renamed name, whose instance of child becomes an instance of probe_child.
+
+    probe_child has child's ports followed by one drain port for each of child's ports in drains. The nets that
+    those ports meet here get drain nets of their own, which go up as new ports, and with outputs the nets
+    themselves go up too where they are not ports already. Returns the lines and the nets met."""
+    header = lines[0].split()
+    own = ports(lines)
+    body, nets = [], None
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == instance and words[-1] == child["name"]:
+            connections = words[1:-1]
+            if len(connections) != len(child["ports"]):
+                raise SimulationError(f"{instance} has {len(connections)} nodes where {child['name']} has "
+                                      f"{len(child['ports'])} ports")
+            nets = [connections[child["ports"].index(port)] for port in drains]
+            line = " ".join([words[0], *connections, *(f"{net}_drain" for net in nets), probe_child])
+        elif words and words[0].lower() == ".ends":
+            line = ".ends"
+        body.append(line)
+    if nets is None:
+        raise SimulationError(f"{header[1]} holds no instance {instance} of {child['name']}")
+    up = [f"{net}_drain" for net in nets] + [net for net in nets if outputs and net not in own]
+    return [" ".join([".subckt", name, *own, *up]), *body], nets
+
+
+def probe_levels(netlist, resonator, integrator):
+    """Probe copies of the integrator, one resonator and the loop filter, broken at one op-amp's outputs.
+
+    Returns the SPICE text and the probe loop filter's name, whose last four ports are the p and n drain nets
+    and the p and n output nets of the op-amp under test."""
+    header = next((line.split() for line in netlist.splitlines() if line.lower().startswith(".subckt opamp_probe ")),
+                  None)
+    if header is None:
+        raise SimulationError("the netlist holds no opamp_probe")
+    opamp = {"name": "opamp", "ports": [word for word in header[2:] if not word.endswith("_drain")]}
+    drains = [word[:-len("_drain")] for word in header[2:] if word.endswith("_drain")]
+    files = {level: subcircuits((ROOT / path).read_text()) for level, path in LEVELS.items()}
+    tag = f"{resonator}_{integrator[1:]}"
+    texts = []
+    lines, drains = break_level(files["integrator"]["integrator"], "xamp", opamp, drains, "integrator_probe",
+                                "opamp_probe")
+    texts.append(lines)
+    child = {"name": "integrator", "ports": ports(files["integrator"]["integrator"])}
+    lines, drains = break_level(files["resonator"][resonator], integrator, child, drains,
+                                f"{resonator}_probe_{integrator[1:]}", "integrator_probe")
+    texts.append(lines)
+    child = {"name": resonator, "ports": ports(files["resonator"][resonator])}
+    lines, _ = break_level(files["loop_filter"]["loop_filter"], f"x{resonator}", child, drains,
+                           f"loop_filter_probe_{tag}", f"{resonator}_probe_{integrator[1:]}", outputs=True)
+    texts.append(lines)
+    return "\n\n".join("\n".join(lines) for lines in texts) + "\n", f"loop_filter_probe_{tag}"
+
+
+def deck(netlist, resonator, integrator, tag):
+    levels, top = probe_levels(netlist, resonator, integrator)
+    path = f"{tag}_levels.spice"
+    bench = loop_filter(MID_CODE, inputs=("dc 0 ac 0", "dc 0 ac 0"))
+    lines = []
+    for line in bench.splitlines():
+        words = line.split()
+        if words and words[0] == "xloop":
+            if words[-1] != "loop_filter":
+                raise SimulationError(f"unexpected loop filter instance: {line}")
+            line = " ".join([*words[:-1], "breakp_drain", "breakn_drain", "breakp", "breakn", top])
+        lines.append(line)
+    control = []
+    for mode, (p, n) in SIGNS.items():
+        for run, (source, vectors) in RUNS.items():
+            names = [f"record{index}" for index in range(len(vectors))]
+            control += [OPERATING_POINT, f"alter {source}p ac={p}", f"alter {source}n ac={n}", SWEEP,
+                        *(f"let {name} = {vector}" for name, vector in zip(names, vectors)),
+                        f"wrdata {tag}_{mode}_{run}.dat " + " ".join(f"real({name}) imag({name})" for name in names),
+                        f"alter {source}p ac=0", f"alter {source}n ac=0"]
+    return levels, path, "\n".join([f'.include "{path}"', *lines, BREAK, ".control", *control, ".endc"])
+
+
+def records(sim, name):
+    data = sim.table(name, 8)
+    values = data[:, 1::2]
+    return data[:, 0], [values[:, 2 * index] + 1j * values[:, 2 * index + 1] for index in range(4)]
+
+
+def measure(sim, netlist, amplifier):
+    resonator, integrator = AMPLIFIERS[amplifier]
+    tag = f"stability_{amplifier}"
+    levels, path, body = deck(netlist, resonator, integrator, tag)
+    (sim.folder / path).write_text(levels)
+    for mode in SIGNS:
+        for run in RUNS:
+            (sim.folder / f"{tag}_{mode}_{run}.dat").unlink(missing_ok=True)
+    sim.run(tag, body)
+    # one finished transient operating point for each run, so that no sweep starts from an unsettled one
+    settled = (sim.folder / f"{tag}.log").read_text().count("Transient op finished successfully")
+    if settled != len(SIGNS) * len(RUNS):
+        raise SimulationError(f"{tag}: {settled} of {len(SIGNS) * len(RUNS)} operating points settled")
+    figures = {}
+    for mode in SIGNS:
+        frequency, voltages = records(sim, f"{tag}_{mode}_voltage.dat")
+        other, currents = records(sim, f"{tag}_{mode}_current.dat")
+        if not np.array_equal(frequency, other):
+            raise MeasurementError(f"{amplifier} {mode}: the two runs are on different frequencies")
+        gain = stability.loop_gain(frequency, voltages, currents, mode)
+        np.savetxt(sim.folder / f"{tag}_{mode}_gain.dat", np.column_stack([frequency, gain.real, gain.imag]))
+        figures[mode] = stability.margin(frequency, gain, FLOORS[mode])
+    return figures
+
+
+def main():
+    sim = Simulator()
+    netlist = sim.netlist.read_text()
+    figures, failures = {"dm": {}, "cm": {}}, []
+    for amplifier in AMPLIFIERS:
+        try:
+            measured = measure(sim, netlist, amplifier)
+        except (SimulationError, MeasurementError) as error:
+            failures.append(f"{amplifier}: {error}")
+            continue
+        for mode, (unity, phase) in measured.items():
+            print(f"fu_{mode}_{amplifier}_mhz = {unity / 1e6:.2f}")
+            print(f"pm_{mode}_{amplifier}_deg = {phase:.2f}")
+            figures[mode][amplifier] = (unity, phase)
+    if failures:
+        sys.exit("\n".join(failures))
+    for mode, measured in figures.items():
+        _, _, phase = stability.worst(measured)
+        print(f"pm_{mode}_deg = {phase:.2f}")
+
+
+if __name__ == "__main__":
+    main()
