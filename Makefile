@@ -1,4 +1,8 @@
 PDK_ROOT ?= /opt/pdk
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+# bench commands run python3 from PATH, so the environment's python must come first
+WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -29,7 +33,14 @@ build/sequencer/sequencer.v build/sequencer/sequencer.spice &: rtl/sequencer.sv 
 	@mkdir -p build/sequencer
 	yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
 
-.PHONY: loop probe test modulator
+.PHONY: setup loop probe test modulator
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # loop-gain probe copy of the op-amp for the stability bench
 probe: build/cells/opamp_probe.spice
@@ -37,17 +48,17 @@ probe: build/cells/opamp_probe.spice
 build/cells/opamp_probe.spice: build/cells/opamp.spice kimbp/probe.py
 	python3 -m kimbp.probe $< $@ opamp outp outn
 
-loop:
-	python3 -m kimbp.loop --write spice/loop_values.spice
+loop: setup
+	$(PYTHON) -m kimbp.loop --write spice/loop_values.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all probe
-	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+test: setup all probe
+	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"; cat signoff/pending
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(WITH_VENV) signoff run $$config || exit 1; done
 
-modulator: all
-	signoff sim signoff/kimbp.toml modulator --corner tt
-	cp build/signoff/kimbp.sim.modulator/spec/modulator/tt/spectrum.png build/modulator_spectrum.png
+modulator: setup all probe
+	$(WITH_VENV) signoff sim benches/long.toml modulator --corner tt
+	cp build/signoff/kimbp-long.sim.modulator/spec/modulator/tt/spectrum.png build/modulator_spectrum.png
 	@echo "spectrum written to build/modulator_spectrum.png"

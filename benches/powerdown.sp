@@ -48,6 +48,8 @@ xkimbp inp inn iref_pin clk pd tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 d
 xnext dout_next dout vddd 0 sg13g2_buf_1
 
 .control
+* the macro is powered down, where a short transient gives the operating point at once
+optran 0 0 0 10n 0.2u 0
 save vsupply#branch vdigital#branch iref_pin
 tran 0.5n 2u
 meas tran analog_current avg i(vsupply) from=1u to=2u

@@ -72,6 +72,17 @@ C {lab_pin.sym} 620 220 0 0 {name=l38 lab=pdb}
 C {lab_pin.sym} 660 250 0 1 {name=l39 lab=loadgate}
 C {lab_pin.sym} 660 220 0 1 {name=l40 lab=vdda}
 T {clamps the load gates in pd} 600 270 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 420 0 0 {name=Mfirstoffn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 390 0 1 {name=l200 lab=vdda}
+C {lab_pin.sym} 620 420 0 0 {name=l201 lab=pdb}
+C {lab_pin.sym} 660 450 0 1 {name=l202 lab=firstn}
+C {lab_pin.sym} 660 420 0 1 {name=l203 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 560 0 0 {name=Mfirstoffp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 530 0 1 {name=l204 lab=vdda}
+C {lab_pin.sym} 620 560 0 0 {name=l205 lab=pdb}
+C {lab_pin.sym} 660 590 0 1 {name=l206 lab=firstp}
+C {lab_pin.sym} 660 560 0 1 {name=l207 lab=vdda}
+T {Clamp the output gates to vdda in pd: through the load resistors alone they sat 0.2 V low at ff_hot, and the wide output devices drew 47 uA.} 600 610 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 220 0 0 {name=Mcmoff l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 190 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 940 220 0 0 {name=l42 lab=pd}

@@ -113,6 +113,20 @@ Unknown outputs at time 0 in Icarus
    With pd at 1 from time 0 there is no edge, so the asynchronous reset never fired. Fix: the bench drives pd
    from X to 1 at time 0.
 
+Oscillation at the hot corners
+   With a 52.6 Ohm lead resistor the ring-down grew by 1.16 at ss_hot (trimmed code) and by 1.40 at ff_hot (mid
+   code) over 3 us, while the cold corners decayed to 0.4 to 0.5. Cause: the op-amps' unity-gain frequency falls
+   to 173 MHz when hot, and their excess phase there outweighs the lead and the finite-gain loss. Fix: Rz of
+   61.9 Ohm, which adds about 0.004 rad of lead to each integrator.
+
+Power-down leak of 240 uA at ff_hot
+   Two faults showed in the whole macro with pd high. The vcm divider opened at its bottom, so vcm rose to vdda
+   and the input source, which rides on vcm, pushed about 100 uA from vdda into the loop filter through Rin.
+   And each op-amp's output PMOS gates were held at vdda only through the first stage's 416 kOhm load
+   resistors, so at ff_hot leakage left them 0.2 V low and the wide output devices drew 47 uA each. Fix: the
+   divider opens at the top through a PMOS, so vcm falls to vss, and two PMOS clamps tie the output gates to
+   vdda in pd.
+
 Simulation
 ----------
 
@@ -121,3 +135,15 @@ No operating point for the loop filter
    transient fallback runs 10 us, which took 2 minutes a run. Fix: every loop-filter analysis starts from a
    0.6 us transient operating point with the DACs held with both switches on, so that the resonators rest at
    zero; a DAC held at one decision gets 2 us.
+
+Ring-down of res2 read as growth
+   The first ring-down bench kicked only the modulator input and read res2's output. res1, ringing at res2's
+   resonance, drove res2, whose envelope then grew for several microseconds, so the ratio read 3.6. Fix: res2 is
+   kicked on its own, through 12 kOhm into its virtual grounds, in a second run.
+
+Timestep too small in the whole macro
+   The whole-macro transient stopped at a clock edge within a microsecond of the loop starting, at ss_cold,
+   ss_hot, ff_cold and once at tt, with the trouble reported at vdda. Neither reltol 1e-3 with 1 ns steps nor
+   100 pF of decoupling on vdda (now part of the macro, with 20 pF on vddd) cured it. Fix: ngspice's rshunt of
+   1 GOhm from every node, after which the ss_cold run passed the edge. The macro benches use it and the
+   power-down bench does not, because it adds about 1 uA.

@@ -35,10 +35,10 @@ class Simulator:
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.runs = 0
 
-    def run(self, name, body, minutes=30):
+    def run(self, name, body, minutes=30, reltol="1e-4", extra=""):
         deck = self.folder / f"{name}.sp"
         includes = "\n".join(f'.include "{ROOT / level}"' for level in LEVELS if (ROOT / level).exists())
-        options = ".options method=gear reltol=1e-4\n"
+        options = f".options method=gear reltol={reltol} {extra}\n"
         deck.write_text(f"* {name}\n{self.header}\n.include \"{self.netlist}\"\n{includes}\n{options}{body}\n.end\n")
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,

@@ -50,6 +50,9 @@ def falling_edge(time, value, threshold):
 def settling_time(centre, amplitude, start, settled_span, tolerance=0.1):
     """Time from start until the envelope last leaves the band of tolerance about its settled value.
 
+    The first centre lies half a window into the record, so an envelope already in the band there settled no
+    later than that centre, which is then the time given.
+
     The settled value is the mean envelope over the last settled_span seconds of the record. An envelope still
     outside the band at its end has not settled, which is an error rather than a time.
     """
@@ -57,8 +60,8 @@ def settling_time(centre, amplitude, start, settled_span, tolerance=0.1):
     if centre.size < 4 or centre.size != amplitude.size:
         raise MeasurementError("envelope record too short")
     tail = centre >= centre[-1] - settled_span
-    if tail.sum() < 2 or centre[0] > start:
-        raise MeasurementError("record does not cover the start and the settled span")
+    if tail.sum() < 2 or centre[-1] - settled_span <= start:
+        raise MeasurementError("record does not reach past the start by the settled span")
     settled = amplitude[tail].mean()
     if not settled > 0:
         raise MeasurementError("no tone in the settled span")

@@ -92,25 +92,36 @@ wrdata signal_{decision}.dat real(signal) imag(signal)
     sim.run(f"psrr_{decision}", body)
     gains = []
     for name in (f"supply_{decision}.dat", f"signal_{decision}.dat"):
-        data = sim.table(name, 1)
+        data = sim.table(name, 2)
         gains.append(gain_at(data[:, 0], data[:, 1] + 1j * data[:, 3], trim.TARGET))
     return gains
 
 
 def ringdown_ratio(sim, code, tag):
-    """Free decay of both resonators after a 30 ns input kick, the worse of the two ratios."""
+    """Free decay of each resonator after a 30 ns kick into its own input, the worse of the two ratios.
+
+    res2 is kicked on its own, through 12 kOhm into its virtual grounds, because res1 ringing at res2's
+    resonance would drive it and read as growth."""
     kick_end = 0.3e-6
-    kick = ("pulse(0 0.1 270n 1n 1n 28n 1)", "pulse(0 -0.1 270n 1n 1n 28n 1)")
-    body = loop_filter(code, inputs=kick) + f"""
+    pulse = "pulse(0 {} 270n 1n 1n 28n 1)"
+    ratios = []
+    for resonator, output in (("res1", "o2"), ("res2", "o4")):
+        if resonator == "res1":
+            body = loop_filter(code, inputs=(pulse.format(0.1), pulse.format(-0.1)))
+        else:
+            body = loop_filter(code, inputs=("dc 0", "dc 0")) + "\n" + "\n".join([
+                f"vkickp kickp_source vcm {pulse.format(0.1)}", "rkickp kickp_source xloop.vg3p 12k",
+                f"vkickn kickn_source vcm {pulse.format(-0.1)}", "rkickn kickn_source xloop.vg3n 12k"])
+        name = f"{tag}_{resonator}"
+        sim.run(name, body + f"""
 .control
 {OPERATING_POINT}
-save xloop.o2p xloop.o2n xloop.o4p xloop.o4n
+save xloop.{output}p xloop.{output}n
 tran 1n 4.6u
-let first = {DIFFERENCE['o2']}/2
-let second = {DIFFERENCE['o4']}/2
-wrdata {tag}.dat first second
+let output = {DIFFERENCE[output]}/2
+wrdata {name}.dat output
 .endc
-"""
-    sim.run(tag, body)
-    data = sim.table(f"{tag}.dat", 2)
-    return max(decay_ratio(data[:, 0], data[:, column], kick_end) for column in (1, 3))
+""")
+        data = sim.table(f"{name}.dat", 1)
+        ratios.append(decay_ratio(data[:, 0], data[:, 1], kick_end))
+    return max(ratios)

@@ -11,6 +11,14 @@ from kimbp.spectrum import MeasurementError
 FS = 32e6
 PERIOD = 1 / FS
 FULL_SCALE = 0.5
+
+# The whole macro takes about 180 s per simulated microsecond with reltol 1e-3 and 1 ns steps. With reltol 2e-3
+# or 10 ns steps it ran up to a quarter faster but stopped on a too small timestep once the loop ran.
+RELTOL = "1e-3"
+
+# Newton failed at clock edges with the trouble reported at vdda until every node had 1 nS to ground; that adds
+# about 1 uA to a supply current of milliamps, so the power-down bench runs without it.
+SHUNT = "rshunt=1e9"
 OUTPUTS = ("o1", "o2", "o3", "o4")
 
 
@@ -30,8 +38,10 @@ def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0):
         f"xkimbp inp inn iref_pin clk pd {TUNE} dout ready vcm vdda vddd 0 kimbp",
         "xnext dout_next dout vddd 0 sg13g2_buf_1",
         ".control",
+        # the macro starts powered down, where a short transient gives the operating point at once
+        "optran 0 0 0 10n 0.2u 0",
         f"save pd dout clk {saves} vsupply#branch vdigital#branch",
-        f"tran 0.5n {stop:.4e}",
+        f"tran 1n {stop:.4e}",
         f"wrdata {tag}.dat v(pd) v(dout) v(clk) {differences} i(vsupply) i(vdigital)",
         ".endc",
     ])

@@ -2,9 +2,9 @@
 * vgp drives the op-amp's inverting input, so outp = -(current into vgp)/(s C), and likewise on the n side
 xamp vgn vgp outp outn vcm nbias pd vdda vss opamp
 
-* lead resistor, 52.6 Ohm with a 5% head share, in series with each bank to cancel the op-amp's excess phase at 8 MHz
-xrzp outp leadp vss rppd w=28u l=5.4u m=1 b=0
-xrzn outn leadn vss rppd w=28u l=5.4u m=1 b=0
+* lead resistor, 61.9 Ohm with a 4% head share, in series with each bank to cancel the op-amp's excess phase at 8 MHz
+xrzp outp leadp vss rppd w=28u l=6.4u m=1 b=0
+xrzn outn leadn vss rppd w=28u l=6.4u m=1 b=0
 
 xbankp vgp leadp tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 vdda vss capbank
 xbankn vgn leadn tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 vdda vss capbank

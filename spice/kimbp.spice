@@ -10,6 +10,10 @@ xloop inp inn sump sumn d db tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 res
 + vdda vss loop_filter
 xquantizer sump sumn clk_q d db qreset nbias pd_analog vdda vss quantizer
 
+* supply decoupling, which holds each supply node against the current steps at the clock edges
+xdecap_analog vdda vss cap_cmim w=26u l=26u m=100
+xdecap_digital vddd vss cap_cmim w=26u l=26u m=20
+
 * output buffer on the digital supply
 xdout dout d vddd vss sg13g2_buf_4
 .ends

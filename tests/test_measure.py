@@ -146,6 +146,13 @@ def test_settling_rejects_unsettled_and_short_records():
         envelope.envelope(time[:100], value[:100], 8e6, 2e-6)
 
 
+def test_settling_starts_at_the_first_centre_when_already_settled():
+    time, value = stepped_tone(-1e-6, 0.01e-6)
+    centre, amplitude = envelope.envelope(time, value, 8e6, 2e-6)
+    settle, _ = envelope.settling_time(centre, amplitude, 0.5e-6, 8e-6)
+    assert settle == pytest.approx(0.5e-6, abs=0.01e-6)
+
+
 def test_falling_edge_is_not_the_rising_one():
     time = np.linspace(0, 10, 1001)
     level = np.where((time > 2) & (time < 6), 1.0, 0.0)

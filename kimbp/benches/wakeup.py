@@ -1,7 +1,7 @@
 from kimbp.bench import Simulator
 from kimbp.envelope import envelope, settling_time, uniform
 from kimbp.loop_benches import trimmed_code
-from kimbp.macro_benches import Record, Timer, macro_deck
+from kimbp.macro_benches import RELTOL, SHUNT, Record, Timer, macro_deck
 from kimbp.spectrum import sndr_fitted
 
 RELEASE = 0.5e-6
@@ -15,7 +15,7 @@ def main():
     sim = Simulator()
     code = trimmed_code(sim)[0]
     timer = Timer()
-    sim.run("wakeup", macro_deck(code, 8e6, -6.0, RELEASE, STOP, "wakeup"), minutes=40)
+    sim.run("wakeup", macro_deck(code, 8e6, -6.0, RELEASE, STOP, "wakeup"), minutes=80, reltol=RELTOL, extra=SHUNT)
     record = Record(sim, "wakeup")
     release = record.release()
     grid, first = uniform(record.time, record.outputs["o2"], 1 / 320e6)
