@@ -66,7 +66,17 @@ Operating conditions
    * - Full scale
      - 0.5 V peak differential at inp, inn, on vcm
 
-RESULTS
+Characterisation
+----------------
+
+The figures against the specification, with the run that made each, are in the Results table of the README. The
+resonators' responses at tt, at the code that the trim search chose, are below (schematic, from the resonator
+bench of the CI run; the plot is written by ``python3 -m kimbp.plots``).
+
+.. image:: resonator_tt.png
+
+Each corner needs its own code: 5 at ss_hot, 14 at ss_cold, 89 at tt, 187 at ff_hot and 202 at ff_cold, each
+placing both resonators within 0.19% of 8 MHz.
 
 Limitations
 -----------

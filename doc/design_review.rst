@@ -109,3 +109,79 @@ Second review
      - The drawn resonator's extracted netlist is to carry the resistance of the nets in series with the
        integrating capacitors, and Rz is to be sized with it.
      - Not built yet: the drawn resonator stands in the pending list with this rule.
+
+Review of the changed plan
+--------------------------
+
+The plan changed while the first cut was built: new loop values from the synthesis, op-amps of 173 to 263 MHz in
+their integrators, a longer Rz, an 80 uA preamp, a vcm divider that opens at the top, 100 pF and 20 pF of
+decoupling, the modulator record as a make target, and AC benches that start from a short transient operating
+point with both switches of every DAC on. A reviewer given only the specification, the plan and a list of these
+changes worked the cases below by hand and with small models of the ideal loop; no circuit was simulated for the
+review. It confirmed the new coefficients (out-of-band NTF gain 1.700, 71.6 dB SQNR at -3 dBFS, integrator peaks
+within 0.46 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 30 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - At 180 s per simulated microsecond CI needs 68 to 100 minutes on 8 cores, and each wakeup run takes about
+       55 minutes against the plan's 15.
+     - serious
+     - Find why the whole macro runs 4 to 7 times slower than planned (about 4.5 Newton iterations a time point
+       and 3000 time points a microsecond, most at the clock edges), and reuse one operating point for every
+       code of a trim search. Not fixed yet.
+     - The wakeup bench's minutes setting (90); CI's wall time in the README.
+   * - DR15
+     - Outside CI the power and function_tt rows are never measured there, so no release can be cut.
+     - serious
+     - The same speed-up, then the modulator bench back in the configuration. Not fixed yet.
+     - ``make modulator``; both rows stand in the pending list.
+   * - DR16
+     - The op-amps' pull on f0 at 173 MHz may leave res2 1.4% low at code 0 at ss_hot.
+     - serious
+     - None needed now: the trim bench reached 0.19% at ss_hot with code 5. The code is near the bottom of
+       the range, so the bank floor is to be lowered when the op-amp changes.
+     - Trim bench at every corner.
+   * - DR17
+     - With both switches of every DAC on, the virtual grounds of each integrator are joined through the switch
+       channels, which never happens in operation; f0 may read 0.6 to 3.3% low and the trimmed resonators then
+       run high, worth about 2 dB of SNDR at ff_cold.
+     - serious
+     - Run the AC benches from a state with one decision, in both decisions. Not done yet.
+     - Not covered: to be checked once at ff_cold against one decision.
+   * - DR18
+     - Measured Q at the trimmed code spans 43.5 to 150, a loss-angle spread of 0.016 rad against a window of
+       0.011 rad for Q of 65 to 250, so no Rz meets the plan's Q target.
+     - moderate
+     - Narrow the op-amp's excess-phase spread over the corners or raise its unity-gain frequency. Not fixed.
+     - Resonator bench at every corner; q stands in the pending list at ss_cold.
+   * - DR19
+     - A 2 us transient operating point with a DAC held at one decision still rings by up to 88 mV at int1, so the
+       supply rejection depends on the phase of that ring.
+     - moderate
+     - Use the transient's end state as a nodeset and solve a true DC operating point. Not done yet.
+     - psrr bench; psrr stands in the pending list.
+   * - DR20
+     - ngspice's rshunt of 1 GOhm would add 0.3 to 1.1 uA to the power-down current.
+     - moderate
+     - The power-down bench runs without it; only the wakeup and modulator benches use it.
+     - Power-down bench.
+   * - DR21
+     - The preamp's tail has 6 to 11 mV of headroom against 50 mV, which the summing node's common-mode errors can
+       use up.
+     - moderate
+     - Restore the headroom. Not done yet.
+     - Not covered.
+   * - DR22
+     - The ideal loop peaks at -1.5 to -1 dBFS, where int1 and int3 exceed 0.5 V, so an unclipped model reads its
+       peak SNDR 0.3 to 1 dB high.
+     - moderate
+     - The model is to clip each state at the swing measured at its corner.
+     - Not built yet: the model stands in the pending list.

@@ -16,7 +16,43 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
  iref ─► bias ─► op-amps, DACs, preamp          pdnet ◄── sequencer (sg13g2_stdcell on vddd) ◄── clk, pd
 ```
 
-RESULTS
+## Results
+
+Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
+estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
+figures are the worst over the five corners of `signoff run signoff/kimbp.toml` on this commit (CI).
+
+| Row | Limit | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| tuning, f0 error at the corner's code | at most 1% | 0.19% | ss_hot, code 5 | CI, trim | met |
+| q, lower of the two resonators, mid and trimmed code | at least 40 | 39.7 | ss_cold, res2 at mid code | CI, resonator | missed, pending |
+| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI, ringdown | met |
+| psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI, psrr | missed, pending |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | PSRRMM | tt | CI, psrr | missed, pending |
+| wakeup, release to envelope within 10% | at most 2 us | WAKE | WAKE_AT | CI, wakeup | WAKE_STATUS |
+| function, 512-clock SNDR after wake-up | at least 50 dB | FUNC | FUNC_AT | CI, wakeup | FUNC_STATUS |
+| powerdown, supply current | at most 5 uA | PD | ff_hot | CI, powerdown | missed, pending |
+| stability_dm, phase margin | at least 45 deg | STABDM | STABDM_AT | CI, stability | STABDM_STATUS |
+| stability_cm, phase margin | at least 45 deg | STABCM | STABCM_AT | CI, stability | STABCM_STATUS |
+| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt | `make modulator`, not completed yet | not in CI, pending |
+| power | at most 18 mW | not measured | tt | `make modulator`, not completed yet | not in CI, pending |
+| sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
+| in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.5 dBFS | tt | `signoff sim signoff/kimbp.toml noise --corner tt` | estimate |
+
+The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.7 dB at -3 dBFS for the rounded DAC sizes; that is
+a model of the ideal loop, not of the circuit. The items that are not built yet (model, sequencer bench and flow,
+drawn res1, planted faults) are listed in `signoff/pending`.
+
+![resonator responses at tt](doc/resonator_tt.png)
+
+## Simulation time
+
+The whole macro has about 850 sg13_lv transistors, 380 of them in the sequencer's kit cells. In ngspice it runs at
+about 180 s per simulated microsecond (reltol 1e-3, 1 ns steps, measured on 1.5 to 2.5 us runs at tt and
+ss_cold): each PSP evaluation costs about 12 us, a Newton iteration about 14 ms, and the clock edges need about 3000
+time points a microsecond with 4 to 5 iterations each. That is four to seven times slower than planned. The
+18.5 us wakeup record therefore takes about 55 minutes a corner, and the 1100-clock modulator record about
+100 minutes, so the modulator runs as `make modulator` and not in CI. CI took CIMIN minutes on 8 cores.
 
 ## Ports
 
