@@ -24,14 +24,14 @@ First review
      - Rin and the resistor between the resonators are set by the loop synthesis so that every integrator's
        99.9th-percentile peak at -3 dBFS stays below 0.46 V differential (Rin 12.3 kOhm, Rm 3.9 kOhm).
      - ``make loop`` prints each integrator's peak, and a unit test holds it under 0.5 V; the modulator bench
-       prints the transistor outputs' peaks at tt.
+       prints the transistor outputs' peaks at tt, but has not completed a run yet.
    * - DR2
      - A Q floor of 40 to 46 costs 5.5 to 7 dB of SQNR and leaves the worst corner near 60 dB.
      - serious
      - Loaded op-amp gain of 49 to 56 dB and Q of 65 to 250 as design targets, ideal SQNR of at least 70 dB with
        both zeros at fs/4, thermal floor of at most -74 dBFS.
      - Loop synthesis (70.7 dB ideal peak SQNR with the rounded DAC sizes); resonator bench q_min at every corner;
-       noise bench (estimate from .noise).
+       the noise bench (estimate from .noise), run at tt only and not part of CI, since no row names it.
    * - DR3
      - At ss_hot the bank's floor of 0.81 Cnom leaves f0 0.9 to 1.4% low at code 0.
      - serious
@@ -50,8 +50,9 @@ First review
    * - DR6
      - A 2300-clock modulator run takes about 54 minutes.
      - serious
-     - The CI record is 1100 clocks (1024 samples) at tt; longer records are make targets.
-     - Modulator bench with its minutes setting; the measured rate is in the README.
+     - The record is 1100 clocks (1024 samples) at tt. At the measured rate it takes about 100 minutes, so it
+       is now a make target and not in CI (DR14, DR15).
+     - ``make modulator``; the measured rate is in the README.
    * - DR7
      - A minimum-length switch at vcm gets 0.54 V of drive at ss_cold against a threshold of 0.63 V.
      - serious

@@ -28,12 +28,12 @@ figures are the worst over the five corners of `signoff run signoff/kimbp.toml` 
 | q, lower of the two resonators, mid and trimmed code | at least 40 | 39.7 | ss_cold, res2 at mid code | CI, resonator | missed, pending |
 | no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI, ringdown | met |
 | psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI, psrr | missed, pending |
-| psrr_mismatch, 30 samples at tt | at least 40 dB | PSRRMM | tt | CI, psrr | missed, pending |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | PSRRMM dB | tt, worst sample | CI, psrr | missed, pending |
 | wakeup, release to envelope within 10% | at most 2 us | WAKE | WAKE_AT | CI, wakeup | WAKE_STATUS |
 | function, 512-clock SNDR after wake-up | at least 50 dB | FUNC | FUNC_AT | CI, wakeup | FUNC_STATUS |
-| powerdown, supply current | at most 5 uA | PD | ff_hot | CI, powerdown | missed, pending |
-| stability_dm, phase margin | at least 45 deg | STABDM | STABDM_AT | CI, stability | STABDM_STATUS |
-| stability_cm, phase margin | at least 45 deg | STABCM | STABCM_AT | CI, stability | STABCM_STATUS |
+| powerdown, supply current | at most 5 uA | 5.59 uA | ff_hot | CI, powerdown | missed, pending |
+| stability_dm, phase margin | at least 45 deg | 64.2 deg | ff_cold | CI, stability | met |
+| stability_cm, phase margin | at least 45 deg | 80.5 deg | ff_hot | CI, stability | met |
 | function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt | `make modulator`, not completed yet | not in CI, pending |
 | power | at most 18 mW | not measured | tt | `make modulator`, not completed yet | not in CI, pending |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
