@@ -146,5 +146,6 @@ Timestep too small in the whole macro
    ss_hot, ff_cold and once at tt, with the trouble reported at vdda. Neither reltol 1e-3 with 1 ns steps nor
    100 pF of decoupling on vdda (now part of the macro, with 20 pF on vddd) cured it. Fix: ngspice's rshunt of
    1 GOhm from every node, after which the ss_cold run passed the edge. The macro benches use it and the
-   power-down bench does not, because it adds about 1 uA. It is not a full cure: in the CI run the ss_hot
-   wakeup transient still stopped 1.6 us in with the same message, and the cause is open.
+   power-down bench does not, because it adds about 1 uA. It is not a full cure: in the CI run the wakeup
+   transients still stopped with the same message at ss_hot (1.595 us, 1.5 ns after a rising clock edge), at
+   ss_cold (10.7 us) and at tt (17.8 us), and the cause is open.

@@ -20,7 +20,7 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
 estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
-figures are the worst over the five corners of `signoff run signoff/kimbp.toml` on this commit (CI).
+figures are the worst over the five corners of the CI run (`signoff run signoff/kimbp.toml` on a clean clone) of the circuits and benches in this tree.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -28,9 +28,9 @@ figures are the worst over the five corners of `signoff run signoff/kimbp.toml` 
 | q, lower of the two resonators, mid and trimmed code | at least 40 | 39.7 | ss_cold, res2 at mid code | CI, resonator | missed, pending |
 | no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI, ringdown | met |
 | psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI, psrr | missed, pending |
-| psrr_mismatch, 30 samples at tt | at least 40 dB | PSRRMM dB | tt, worst sample | CI, psrr | missed, pending |
-| wakeup, release to envelope within 10% | at most 2 us | WAKE | WAKE_AT | CI, wakeup | WAKE_STATUS |
-| function, 512-clock SNDR after wake-up | at least 50 dB | FUNC | FUNC_AT | CI, wakeup | FUNC_STATUS |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | 23.1 dB | tt, worst sample | CI, psrr | missed, pending |
+| wakeup, release to envelope within 10% | at most 2 us | 1.30 us | ff_cold and ff_hot; tt, ss_hot and ss_cold stopped in ngspice | CI, wakeup | not measured everywhere, pending |
+| function, 512-clock SNDR after wake-up | at least 50 dB | 36.8 dB | ff_cold (41.7 dB at ff_hot); tt, ss_hot and ss_cold stopped in ngspice | CI, wakeup | missed, pending |
 | powerdown, supply current | at most 5 uA | 5.59 uA | ff_hot | CI, powerdown | missed, pending |
 | stability_dm, phase margin | at least 45 deg | 64.2 deg | ff_cold | CI, stability | met |
 | stability_cm, phase margin | at least 45 deg | 80.5 deg | ff_hot | CI, stability | met |
@@ -49,10 +49,10 @@ drawn res1, planted faults) are listed in `signoff/pending`.
 
 The whole macro has about 850 sg13_lv transistors, 380 of them in the sequencer's kit cells. In ngspice it runs at
 about 180 s per simulated microsecond (reltol 1e-3, 1 ns steps, measured on 1.5 to 2.5 us runs at tt and
-ss_cold): each PSP evaluation costs about 12 us, a Newton iteration about 14 ms, and the clock edges need about 3000
+ss_cold, and 163 to 171 s in CI's wakeup runs): each PSP evaluation costs about 12 us, a Newton iteration about 14 ms, and the clock edges need about 3000
 time points a microsecond with 4 to 5 iterations each. That is four to seven times slower than planned. The
 18.5 us wakeup record therefore takes about 55 minutes a corner, and the 1100-clock modulator record about
-100 minutes, so the modulator runs as `make modulator` and not in CI. CI took CIMIN minutes on 8 cores.
+100 minutes, so the modulator runs as `make modulator` and not in CI. CI took 90 minutes on 8 cores, 89 of them in the spec check, with the five wakeup runs as the long pole.
 
 ## Ports
 
