@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -6,7 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-from kimbp.spectrum import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/loop_values.spice", "spice/integrator.spice", "spice/resonator.spice", "spice/loop_filter.spice",
@@ -32,8 +30,6 @@ class Simulator:
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set; run the bench through signoff") from None
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "")
-        self.runs = 0
 
     def run(self, name, body, minutes=30, reltol="1e-4", extra=""):
         deck = self.folder / f"{name}.sp"
@@ -47,7 +43,6 @@ class Simulator:
             raise SimulationError(f"{name} ran past {minutes} minutes") from None
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
-        self.runs += 1
         found = ERROR.search(log)
         if done.returncode != 0 or found:
             raise SimulationError(f"{name}: {found[0].strip() if found else 'exit code ' + str(done.returncode)}; see {name}.log")
@@ -97,9 +92,3 @@ def bias_block(bias_en=True, reset=False, loop_en=False):
         f"vloop_en loop_en_source 0 {level(loop_en)}", "rloop_en loop_en_source loop_en 50",
         "xpdnet bias_en int_reset loop_en pd_analog reset qreset iref_pin nbias pbias vdda 0 pdnet",
         "xbias iref_pin nbias pbias vcm bias_en vdda 0 bias"])
-
-
-def check_number(name, value):
-    if value is None or not isinstance(value, float) or not math.isfinite(value):
-        raise MeasurementError(f"{name} was not measured")
-    return value

@@ -16,8 +16,8 @@ FULL_SCALE = 0.5
 # or 10 ns steps it ran up to a quarter faster but stopped on a too small timestep once the loop ran.
 RELTOL = "1e-3"
 
-# Newton failed at clock edges with the trouble reported at vdda until every node had 1 nS to ground; that adds
-# about 1 uA to a supply current of milliamps, so the power-down bench runs without it.
+# Newton fails at clock edges with the trouble reported at vdda. 1 nS from every node to ground carried an ss_cold
+# run past the first such edge but not every run; it adds about 1 uA, so the power-down bench runs without it.
 SHUNT = "rshunt=1e9"
 OUTPUTS = ("o1", "o2", "o3", "o4")
 
