@@ -1,4 +1,5 @@
 import numpy as np
+from scipy import signal
 
 
 class MeasurementError(ValueError):
@@ -14,17 +15,26 @@ def _clean(samples, least):
     return values
 
 
-def _band_bins(count, band):
-    low, high = band
+def _band(band):
+    try:
+        low, high = np.asarray(band, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"band {band!r} is not a pair of frequencies") from None
     if not 0 < low < high < 0.5:
         raise MeasurementError(f"band {band} is not inside (0, fs/2) in units of fs")
+    return low, high
+
+
+def _band_bins(count, band):
+    low, high = _band(band)
     return int(np.ceil(low * count)), int(np.floor(high * count))
 
 
 def sndr_fft(samples, band, tone=None, spread=3):
     """Signal to noise and distortion in band (fractions of fs), from a Hann-windowed FFT of a long record.
 
-    The tone is the largest in-band bin unless its frequency is given; its power is summed over +-spread bins.
+    The tone is the largest in-band bin unless its frequency is given; its power is summed over +-spread bins. The
+    noise in the band bins left is scaled up by the share of band bins that the tone took.
     """
     values = _clean(samples, 256)
     count = values.size
@@ -36,45 +46,55 @@ def sndr_fft(samples, band, tone=None, spread=3):
     peak = int(round(tone * count)) if tone is not None else first + int(np.argmax(power[first:last + 1]))
     if not first <= peak <= last:
         raise MeasurementError(f"tone bin {peak} is outside the band bins {first} to {last}")
-    signal = power[max(peak - spread, 0):peak + spread + 1].sum()
-    noise = power[first:last + 1].sum() - power[max(peak - spread, first):min(peak + spread, last) + 1].sum()
-    if signal <= 0 or noise <= 0:
+    signal_power = power[max(peak - spread, 0):peak + spread + 1].sum()
+    start, stop = max(peak - spread, first), min(peak + spread, last)
+    kept = last - first - (stop - start)
+    noise = (power[first:last + 1].sum() - power[start:stop + 1].sum()) * (last - first + 1) / kept
+    if signal_power <= 0 or noise <= 0:
         raise MeasurementError("no signal or no noise in band")
-    return 10 * np.log10(signal / noise)
+    return 10 * np.log10(signal_power / noise)
 
 
-def fit_tone(samples, tone):
-    """Least-squares amplitude, phase (cosine form) and offset of a tone at a known frequency (fraction of fs)."""
-    values = _clean(samples, 16)
-    index = np.arange(values.size)
-    basis = np.column_stack([np.cos(2 * np.pi * tone * index), np.sin(2 * np.pi * tone * index), np.ones(values.size)])
-    (cosine, sine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(np.hypot(cosine, sine)), float(np.arctan2(-sine, cosine)), float(offset), values - basis @ [cosine, sine, offset]
+def sndr_short_record(samples, tone, band):
+    """SNDR of a record of a few in-band bins, for a tone on a whole bin (fraction of fs) inside the band.
 
-
-def sndr_fitted(samples, tone, band):
-    """SNDR of a short record: the tone at a known frequency is fitted and removed, and the residual's in-band
-    power is read through a 4-term Blackman-Harris window, whose -92 dB sidelobes keep the shaped noise outside
-    the band from leaking in. Bins whose main lobe straddles a band edge are counted, so the noise reads high
-    rather than low. Each bin is normalised by the energy that its window keeps after the fit, because the fit
-    also takes out the noise that lies along the tone, which in a record of a few in-band bins is a large share.
+    The record is read through a periodic Hann window. The tone is fitted as a windowed sine and subtracted rather
+    than cut out, so the bins under its main lobe still count as noise. The band is read at the centres of one-bin
+    slices, half a bin inside its edges, since bins on the edges take in as much of the steep shaped noise outside
+    as of the noise inside. Each reading is divided by the white-noise power that the fit leaves in it, which
+    restores what the fit took along the tone.
     """
     values = _clean(samples, 64)
-    amplitude, _, _, residual = fit_tone(values, tone)
     count = values.size
-    first, last = _band_bins(count, band)
-    if last < first:
-        raise MeasurementError("record too short for the band")
-    index = np.arange(count)
-    terms = (0.35875, 0.48829, 0.14128, 0.01168)
-    window = sum((-1) ** k * term * np.cos(2 * np.pi * k * index / count) for k, term in enumerate(terms))
-    basis = np.column_stack([np.cos(2 * np.pi * tone * index), np.sin(2 * np.pi * tone * index), np.ones(count)])
-    orthonormal, _ = np.linalg.qr(basis)
-    bins = np.arange(first, last + 1)
-    probes = window[:, None] * np.exp(2j * np.pi * np.outer(index, bins) / count)
-    kept = np.sum(window ** 2) - np.sum(np.abs(orthonormal.T @ probes) ** 2, axis=0)
-    spectrum = np.abs(np.fft.rfft(residual * window)[first:last + 1]) ** 2 / kept
-    noise = spectrum.mean() * 2 * (band[1] - band[0])
-    if noise <= 0 or amplitude <= 0:
+    low, high = _band(band)
+    if (high - low) * count < 4 - 1e-9:
+        raise MeasurementError(f"a band of {(high - low) * count:.2f} bins is narrower than the Hann main lobe")
+    position = np.asarray(tone, dtype=float) * count
+    if position.shape != () or not np.isfinite(position) or abs(position - np.round(position)) > 1e-6:
+        raise MeasurementError(f"tone {tone!r} is not on a whole bin of {count}")
+    if not low <= tone <= high:
+        raise MeasurementError(f"tone {tone} is outside the band {band}")
+    if abs(position - count / 4) < 0.5:
+        raise MeasurementError("a tone at fs/4 hides its own third harmonic, which aliases onto it")
+    window = np.hanning(count + 1)[:-1]
+    phase = 2 * np.pi * np.round(position) * np.arange(count) / count
+    # Fit the tone to the windowed record: a plain fit empties the tone's rectangular bin, whose leakage of the
+    # shaped noise the window would otherwise cancel, and some slices of the ideal loop then read below 40 dB.
+    orthonormal, triangle = np.linalg.qr(window[:, None] * np.column_stack([np.cos(phase), np.sin(phase)]))
+    windowed = (values - values.mean()) * window
+    along = orthonormal.T @ windowed
+    cosine, sine = np.linalg.solve(triangle, along)
+    slices = int(np.ceil((high - low) * count - 1e-9))
+    span = [low + (high - low) / slices / 2, high + (high - low) / slices / 2]
+    reading = lambda columns: signal.zoom_fft(columns, span, slices, fs=1, axis=0)
+    readings = reading(windowed - orthonormal @ along)
+    # kept = sum w^2 - 2 Re(c^H d) + c^H G c, with c = Q^T e, d = Q^T W^2 e, G = Q^T W^2 Q
+    projected, weighted = reading(orthonormal), reading(window[:, None] ** 2 * orthonormal)
+    gram = orthonormal.T @ (window[:, None] ** 2 * orthonormal)
+    kept = (np.sum(window ** 2) - 2 * np.real(np.sum(weighted * projected.conj(), axis=1))
+            + np.real(np.einsum("ji,ik,jk->j", projected, gram, projected.conj())))
+    noise = np.mean(np.abs(readings) ** 2 / kept) * 2 * (high - low)
+    power = (cosine ** 2 + sine ** 2) / 2
+    if noise <= 0 or power <= 0:
         raise MeasurementError("no signal or no noise in band")
-    return 10 * np.log10(amplitude ** 2 / 2 / noise)
+    return 10 * np.log10(power / noise)

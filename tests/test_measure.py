@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kimbp import envelope, response, trim
-from kimbp.spectrum import MeasurementError, fit_tone, sndr_fft, sndr_fitted
+from kimbp.spectrum import MeasurementError, sndr_fft, sndr_short_record
 
 BAND = (0.25 - 1 / 256, 0.25 + 1 / 256)
 
@@ -19,6 +19,10 @@ def expected_sndr(amplitude, sigma, band=BAND):
     return 10 * np.log10(amplitude ** 2 / 2 / (sigma ** 2 * 2 * (band[1] - band[0])))
 
 
+def mean_as_power(readings):
+    return -10 * np.log10(np.mean(10 ** (-np.asarray(readings) / 10)))
+
+
 @pytest.mark.parametrize("sigma", [0.01, 0.05])
 def test_long_record_sndr_matches_white_noise(sigma):
     count = 16384
@@ -26,43 +30,66 @@ def test_long_record_sndr_matches_white_noise(sigma):
     assert sndr_fft(record, BAND) == pytest.approx(expected_sndr(0.5, sigma), abs=0.7)
 
 
+def test_long_record_scales_the_noise_for_the_tone_bins():
+    # the tone takes 65 of the 129 band bins, so unscaled noise would read 3 dB low
+    count = 16384
+    tone = 0.25 + 17 / count
+    readings = [sndr_fft(tone_with_noise(count, 0.5, 0.02, tone, seed=seed), BAND, tone=tone, spread=32) for seed in range(8)]
+    assert mean_as_power(readings) == pytest.approx(expected_sndr(0.5, 0.02), abs=0.5)
+
+
 @pytest.mark.parametrize("count", [512, 1024])
 def test_short_record_sndr_matches_white_noise(count):
-    # a few in-band bins scatter by several dB, so the noise read is averaged over seeds as power
-    readings = [sndr_fitted(tone_with_noise(count, 0.5, 0.02, 0.25, seed=seed), 0.25, BAND) for seed in range(32)]
-    average = -10 * np.log10(np.mean(10 ** (-np.array(readings) / 10)))
-    assert average == pytest.approx(expected_sndr(0.5, 0.02), abs=1.0)
+    # a few in-band bins scatter by several dB, so the reading is averaged over seeds as power; without the
+    # correction for what the fit takes, the average reads 2.6 dB (512) and 1.1 dB (1024) high
+    tone = 0.25 + 1 / count
+    readings = [sndr_short_record(tone_with_noise(count, 0.5, 0.02, tone, seed=seed), tone, BAND) for seed in range(400)]
+    assert mean_as_power(readings) == pytest.approx(expected_sndr(0.5, 0.02), abs=0.6)
 
 
 def test_short_record_catches_halved_amplitude():
-    full = sndr_fitted(tone_with_noise(512, 0.5, 0.02, 0.25), 0.25, BAND)
-    half = sndr_fitted(tone_with_noise(512, 0.25, 0.02, 0.25), 0.25, BAND)
+    tone = 0.25 + 1 / 512
+    full = sndr_short_record(tone_with_noise(512, 0.5, 0.02, tone), tone, BAND)
+    half = sndr_short_record(tone_with_noise(512, 0.25, 0.02, tone), tone, BAND)
     assert full - half == pytest.approx(6.02, abs=0.3)
 
 
 def test_short_record_ignores_tone_phase():
-    readings = [sndr_fitted(tone_with_noise(512, 0.5, 0.02, 0.25, phase=phase), 0.25, BAND) for phase in (0, 0.8, 1.6)]
+    tone = 0.25 + 1 / 512
+    readings = [sndr_short_record(tone_with_noise(512, 0.5, 0.02, tone, phase=phase), tone, BAND) for phase in (0, 0.8, 1.6)]
     assert max(readings) - min(readings) < 0.2
 
 
 def test_short_record_keeps_out_of_band_noise_out():
     count = 512
+    tone = 0.25 + 1 / count
     index = np.arange(count)
     strong_outside = np.cos(2 * np.pi * (0.25 + 20 / count) * index)
-    record = tone_with_noise(count, 0.5, 1e-4, 0.25) + strong_outside
-    assert sndr_fitted(record, 0.25, BAND) > 60
+    record = tone_with_noise(count, 0.5, 1e-4, tone) + strong_outside
+    assert sndr_short_record(record, tone, BAND) > 60
 
 
-def test_fit_tone_recovers_amplitude_and_phase():
-    index = np.arange(256)
-    amplitude, phase, offset, _ = fit_tone(0.3 * np.cos(2 * np.pi * 0.2 * index + 0.5) + 0.1, 0.2)
-    assert (amplitude, phase, offset) == pytest.approx((0.3, 0.5, 0.1), abs=1e-9)
+@pytest.mark.parametrize("count,tone,band", [
+    pytest.param(512, 0.25 + 1.5 / 512, BAND, id="off a whole bin"),
+    pytest.param(512, 0.25, BAND, id="at fs/4"),
+    pytest.param(512, 0.25 + 3 / 512, BAND, id="outside the band"),
+    pytest.param(256, 0.25 + 1 / 256, BAND, id="band narrower than a main lobe"),
+    pytest.param(512, math.nan, BAND, id="tone NaN"),
+    pytest.param(512, None, BAND, id="tone missing"),
+    pytest.param(512, 0.25 + 1 / 512, (0.26, 0.24), id="band reversed"),
+    pytest.param(512, 0.25 + 1 / 512, (0.25,), id="band one edge"),
+    pytest.param(512, 0.25 + 1 / 512, (math.nan, 0.26), id="band NaN"),
+])
+def test_short_record_refuses_a_tone_or_band_it_cannot_read(count, tone, band):
+    record = tone_with_noise(count, 0.5, 0.02, 0.25 + 1 / count)
+    with pytest.raises(MeasurementError):
+        sndr_short_record(record, tone, band)
 
 
-@pytest.mark.parametrize("bad", [[], [1.0, math.nan] * 300, np.zeros((2, 300))])
+@pytest.mark.parametrize("bad", [[], [1.0, math.nan] * 300, [1.0, math.inf] * 300, np.zeros((2, 300)), np.zeros(40)])
 def test_spectrum_rejects_garbled_records(bad):
     with pytest.raises(MeasurementError):
-        sndr_fitted(bad, 0.25, BAND)
+        sndr_short_record(bad, 0.25 + 1 / 512, BAND)
     with pytest.raises(MeasurementError):
         sndr_fft(bad, BAND)
 
