@@ -12,39 +12,41 @@ module sequencer (
     logic loop_clock;
     logic [1:0] sync;
     logic [2:0] settle;
-    logic settled;
 
     // This gate is the only cell on the clk pin, so in power-down the clock
     // goes no further than its latch.
     sg13g2_lgcp_1 clock_gate (.GCLK(clock), .CLK(clk), .GATE(~pd));
 
     // release synchroniser
+    // The first stage samples ~pd, which is high whenever it is out of reset,
+    // so it shares the reset net instead of needing a tie cell.
     always_ff @(posedge clock or posedge pd)
         if (pd) sync <= 2'b00;
-        else    sync <= {sync[0], 1'b1};
+        else    sync <= {sync[0], ~pd};
 
     always_ff @(posedge clock or posedge pd)
         if (pd) bias_en <= 1'b0;
         else    bias_en <= sync[1];
 
     // bias settling, integrators held in reset
-    assign settled = bias_en && settle == 3'd7;
+    // The count is a shift register with maximal-length feedback and the
+    // all-zero state spliced in, which steps through all eight states from 000
+    // to 100 on about half the logic of a binary counter. Once loop_en is set
+    // it shifts in zeros and stops.
+    always_ff @(posedge clock or posedge pd)
+        if (pd) settle <= 3'd0;
+        else    settle <= {settle[1:0],
+                           bias_en && !loop_en && (settle[2] ^ settle[1] || settle == 3'd0)};
 
     always_ff @(posedge clock or posedge pd)
-        if (pd)                       settle <= 3'd0;
-        else if (bias_en && !loop_en) settle <= settle + 3'd1;
+        if (pd)                    loop_en <= 1'b0;
+        else if (settle == 3'b100) loop_en <= 1'b1;
 
-    always_ff @(posedge clock or posedge pd)
-        if (pd)           loop_en <= 1'b0;
-        else if (settled) loop_en <= 1'b1;
+    assign int_reset = ~loop_en;
 
-    always_ff @(posedge clock or posedge pd)
-        if (pd)           int_reset <= 1'b1;
-        else if (settled) int_reset <= 1'b0;
-
-    always_ff @(posedge clock or posedge pd)
-        if (pd)           ready <= 1'b0;
-        else if (settled) ready <= 1'b1;
+    // An inverter on int_reset drives ready, two transistors fewer than the
+    // buffer that synthesis puts between two ports on one net.
+    sg13g2_inv_1 ready_driver (.Y(ready), .A(int_reset));
 
     // quantizer clock
     sg13g2_lgcp_1 loop_gate (.GCLK(loop_clock), .CLK(clock), .GATE(loop_en));

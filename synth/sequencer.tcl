@@ -12,8 +12,8 @@ yosys abc -liberty $liberty
 yosys opt_clean -purge
 yosys hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 
-# ready and loop_en come out of the merge as one flop, and a port-to-port
-# assign has no SPICE form, so each such port gets its own buffer cell.
+# A port-to-port assign has no SPICE form, so a port that shares its net with
+# another gets its own buffer cell.
 yosys insbuf -buf sg13g2_buf_1 A X
 yosys opt_clean
 yosys check -assert

@@ -15,6 +15,7 @@ module sequencer_tb;
     int clk_q_rises = 0;
     int clock_rises = 0;
     logic [4:0] outputs;
+    logic [2:0] settle_then;
 
     sequencer dut (
         .clk(clk), .pd(pd), .bias_en(bias_en), .int_reset(int_reset),
@@ -68,6 +69,11 @@ module sequencer_tb;
             check(clk_q === (n >= 12), $sformatf("clk_q after edge %0d", n));
             check(clk_q_rises - rises == (n >= 12 ? n - 11 : 0), $sformatf("clk_q rises by edge %0d", n));
         end
+        // the settling count has stopped
+        settle_then = dut.settle;
+        repeat (2) @(posedge clk);
+        #1;
+        check(dut.settle === settle_then, "settling count stopped");
     endtask
 
     task automatic power_down(input string where);
@@ -127,6 +133,23 @@ module sequencer_tb;
         power_down("during settling");
         #7;
         wake(9.0);
+
+        // pd raised after each step of the wake-up and held for a few clocks
+        for (int steps = 1; steps <= 12; steps++) begin
+            @(negedge clk);
+            #3;
+            power_down($sformatf("before %0d clocks of wake-up", steps));
+            @(posedge clk);
+            #6;
+            pd = 1'b0;
+            repeat (steps) @(posedge clk);
+            #2;
+            power_down($sformatf("after %0d clocks of wake-up", steps));
+            repeat (3) @(posedge clk);
+            #1;
+            expect_down($sformatf("three clocks after %0d clocks of wake-up", steps));
+            wake(20.0);
+        end
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
