@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 # bench commands run python3 from PATH, so the environment's python must come first
@@ -59,6 +60,6 @@ test: setup all probe
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(WITH_VENV) signoff run $$config || exit 1; done
 
 modulator: setup all probe
-	$(WITH_VENV) signoff sim benches/long.toml modulator --corner tt
-	cp build/signoff/kimbp-long.sim.modulator/spec/modulator/tt/spectrum.png build/modulator_spectrum.png
+	$(WITH_VENV) signoff sim signoff/kimbp.toml modulator --corner tt
+	cp build/signoff/kimbp.sim.modulator/spec/modulator/tt/spectrum.png build/modulator_spectrum.png
 	@echo "spectrum written to build/modulator_spectrum.png"

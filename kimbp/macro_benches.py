@@ -12,13 +12,11 @@ FS = 32e6
 PERIOD = 1 / FS
 FULL_SCALE = 0.5
 
-# The whole macro takes about 180 s per simulated microsecond with reltol 1e-3 and 1 ns steps. With reltol 2e-3
-# or 10 ns steps it ran up to a quarter faster but stopped on a too small timestep once the loop ran.
+# Settings chosen against a 0.25 ns-step run at reltol 1e-4 over the first 36 decisions at tt: KLU with trtol 15
+# gave the same decisions and resonator outputs within 2% rms with 18% fewer time points than gear alone.
+# trap, or 1.5 ns steps, flipped decisions within 40 clocks; trap with 2 ns steps stopped at a clock edge.
 RELTOL = "1e-3"
-
-# Newton fails at clock edges with the trouble reported at vdda. 1 nS from every node to ground carried an ss_cold
-# run past the first such edge but not every run; it adds about 1 uA, so the power-down bench runs without it.
-SHUNT = "rshunt=1e9"
+SOLVER = "klu trtol=15"
 OUTPUTS = ("o1", "o2", "o3", "o4")
 
 

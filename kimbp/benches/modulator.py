@@ -4,8 +4,8 @@ import numpy as np
 
 from kimbp.bench import Simulator
 from kimbp.loop_benches import trimmed_code
-from kimbp.macro_benches import RELTOL, SHUNT, PERIOD, Record, Timer, macro_deck
-from kimbp.spectrum import sndr_fitted
+from kimbp.macro_benches import RELTOL, SOLVER, PERIOD, Record, Timer, macro_deck
+from kimbp.spectrum import sndr_short_record
 
 CLOCKS = 1100
 SAMPLES = 1024
@@ -41,12 +41,12 @@ def main():
     tone = TONE_BIN / SAMPLES / PERIOD
     stop = CLOCKS * PERIOD
     timer = Timer()
-    sim.run("modulator", macro_deck(code, tone, -6.0, RELEASE, stop, "modulator"), minutes=120, reltol=RELTOL, extra=SHUNT)
+    sim.run("modulator", macro_deck(code, tone, -6.0, RELEASE, stop, "modulator"), minutes=105, reltol=RELTOL, extra=SOLVER)
     seconds = timer.seconds()
     record = Record(sim, "modulator")
     bits = record.last_bits(SAMPLES)
     start = record.time[-1] - SAMPLES * PERIOD
-    sndr = sndr_fitted(bits, TONE_BIN / SAMPLES, BAND)
+    sndr = sndr_short_record(bits, TONE_BIN / SAMPLES, BAND)
     np.savetxt(Path(sim.folder) / "bits.txt", bits, fmt="%d")
     plot(bits, Path(sim.folder) / "spectrum.png", sndr)
     print(f"code = {code}")

@@ -1,32 +1,28 @@
 from kimbp.bench import Simulator
 from kimbp.envelope import envelope, settling_time, uniform
 from kimbp.loop_benches import trimmed_code
-from kimbp.macro_benches import RELTOL, SHUNT, Record, Timer, macro_deck
-from kimbp.spectrum import sndr_fitted
+from kimbp.macro_benches import RELTOL, SOLVER, Record, Timer, macro_deck
 
 RELEASE = 0.5e-6
 STOP = 18.5e-6
 WINDOW = 2e-6
 SETTLED = 8e-6
-BAND = (7.875e6 / 32e6, 8.125e6 / 32e6)
 
 
 def main():
     sim = Simulator()
     code = trimmed_code(sim)[0]
     timer = Timer()
-    sim.run("wakeup", macro_deck(code, 8e6, -6.0, RELEASE, STOP, "wakeup"), minutes=80, reltol=RELTOL, extra=SHUNT)
+    sim.run("wakeup", macro_deck(code, 8e6, -6.0, RELEASE, STOP, "wakeup"), minutes=80, reltol=RELTOL, extra=SOLVER)
     record = Record(sim, "wakeup")
     release = record.release()
     grid, first = uniform(record.time, record.outputs["o2"], 1 / 320e6)
     centre, amplitude = envelope(grid, first, 8e6, WINDOW)
     wake, settled = settling_time(centre, amplitude, release, SETTLED)
-    bits = record.last_bits(512)
     print(f"code = {code}")
     print(f"release_us = {release * 1e6:.4f}")
     print(f"settled_envelope_v = {settled:.4f}")
     print(f"seconds_per_us = {timer.seconds() / (STOP * 1e6):.2f}")
-    print(f"sndr_db = {sndr_fitted(bits, 0.25, BAND):.2f}")
     print(f"wakeup_us = {wake * 1e6:.4f}")
 
 
