@@ -26,6 +26,18 @@ Short-record SNDR read high
    removes the noise along the tone, which in a band of five bins is a large share of it. Fix: each in-band bin
    is normalised by the window energy that is left after the fit's projection, which is exact for white noise.
 
+Short records of the ideal loop read 15 to 35 dB low
+   The Blackman-Harris estimator read the ideal loop's own bitstream at -6 dBFS, 68.7 dB on 65536 samples, at
+   35 to 54 dB on 512-clock slices and 40 to 59 dB on 1024-clock slices, so the function figures of the first
+   CI run said nothing about the circuit. Cause: the window's main lobe of four bins each side is wider than the
+   band, so the shaped noise just outside the band leaks in, and with the tone at exactly fs/4 the third
+   harmonic aliases onto it. Fix: ``sndr_short_record`` reads a periodic Hann window in one-bin slices half a
+   bin inside the band edges, fits the tone on the windowed record instead of cutting out its bins, and takes
+   only a coherent tone off fs/4. On 24 slices of the ideal loop (``tests/test_estimator.py``) it reads a median
+   of 69.3 dB against 70.6 dB on the long record at 1024 clocks (tone bin 257), worst 64.8 dB, and 65.3 dB
+   against 67.7 dB at 512 clocks (bin 129), worst 61.6 dB. ``sndr_fft`` now scales the noise for the band bins
+   that the tone takes.
+
 Op-amp
 ------
 
@@ -102,8 +114,9 @@ vcm 1.7 mV high
    15 um.
 
 ready merged into loop_en
-   Yosys merged the two registers, and a port-to-port assignment has no SPICE form. Fix: ready gets its own
-   sg13g2_buf_1 by insbuf.
+   Yosys merged the ready and loop_en registers, and a port-to-port assignment has no SPICE form. Fix: ready is
+   driven by a kit inverter from int_reset, itself loop_en through an inverter, so no two ports share a net.
+   The synthesis script still inserts a buffer wherever two ports would.
 
 Kit cells without supply pins
    Liberty cells carry no VDD or VSS, so the SPICE netlist lacked them. Fix: stub modules in the kit's subcircuit
@@ -141,11 +154,33 @@ Ring-down of res2 read as growth
    resonance, drove res2, whose envelope then grew for several microseconds, so the ratio read 3.6. Fix: res2 is
    kicked on its own, through 12 kOhm into its virtual grounds, in a second run.
 
+Whole macro at 175 s per simulated microsecond
+   The first cut's whole-macro transient needed about 100 minutes for the 1100-clock modulator record, so the
+   function_tt and power rows could not run in CI. Cause: each evaluation of the kit's PSP model costs about
+   10.5 us, and 90% of the run goes into them (98.5 s of 109 s in matrix load on 1 us at tt). Fix, in part: the
+   sequencer was cut from 8 flip-flops and 380 transistors to 7 and 306 (bias_en stays a registered stage after
+   the two-flop synchroniser, the settling count is a three-bit shift register that stops once the loop runs,
+   and int_reset and ready are inverters on loop_en), and the macro benches run with KLU and trtol 15. Against a
+   run with 0.25 ns steps at reltol 1e-4 over the first 36 decisions at tt, KLU with trtol 10 or 15 gave the
+   same decisions and resonator outputs within 2% rms, on 4370 and 3983 time points against 4834 for the first
+   cut's settings; trtol 20, trap and 1.5 ns steps flipped a decision at 1.19 us. The rate is now 106 to 116 s
+   per microsecond. The cut sequencer saved only 2% of the time on the same window (239 s against 244 s), less
+   than its share of the transistors.
+
 Timestep too small in the whole macro
-   The whole-macro transient stopped at a clock edge within a microsecond of the loop starting, at ss_cold,
-   ss_hot, ff_cold and once at tt, with the trouble reported at vdda. Neither reltol 1e-3 with 1 ns steps nor
-   100 pF of decoupling on vdda (now part of the macro, with 20 pF on vddd) cured it. Fix: ngspice's rshunt of
-   1 GOhm from every node, after which the ss_cold run passed the edge. The macro benches use it and the
-   power-down bench does not, because it adds about 1 uA. It is not a full cure: in the CI run the wakeup
-   transients still stopped with the same message at ss_hot (1.595 us, 1.5 ns after a rising clock edge), at
-   ss_cold (10.7 us) and at tt (17.8 us), and the cause is open.
+   The whole-macro transient stops at a clock edge with ngspice's "timestep too small", reported at vdda or at
+   whichever node is first in the numbering. The first CI run stopped three of its five wakeup transients this way
+   (ss_hot at 1.6 us, ss_cold at 10.7 us, tt at 17.8 us). With KLU and trtol 15 the wakeup runs stopped at tt (1.06
+   us), ss_hot (15.9 us), ff_cold (9.13 us) and ff_hot (3.28 us), and the tt modulator record at 10.78 us. The stop
+   reproduces without the analog part. Seven kit flip-flops (sg13g2_dfrbpq_1) clocked through a kit clock gate from
+   a source with 1 ns edges stop at 0.157 us at tt, and the sequencer alone stops at 2.31 us, while both run 3 us
+   with 100 ps edges. A test copy of the kit's PSP model that prints its terminal voltages showed what happens
+   there. At a clock edge one Newton iteration turns every node voltage into NaN, although each device's currents
+   and charges at the iteration before were finite, and every retry at a shorter step starts from the NaN solution,
+   so the step shrinks to 1e-21 s and the run stops. The model does not limit its terminal voltages between
+   iterations, as the simulator's own MOS models do. gmin from 1e-15 to 1e-9, itl4 from 4 to 50, reltol 1e-4,
+   abstol 1e-9, maxord 1, trap, KLU and pivrel each moved the stop or left it in place, and so did removing the
+   model's noise node, its safe-operating-area check and its derivative outputs in the test copy. A cshunt of 1 fF
+   and a chgtol of 1e-15 or 1e-16 carried the seven-flop case past 4 us, and chgtol 1e-15 costs 69% more time
+   points in the whole macro. The project uses the kit's model unchanged, so the cause is open, and the wakeup,
+   function, function_tt and power rows stand in the pending list with it.

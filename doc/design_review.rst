@@ -50,9 +50,9 @@ First review
    * - DR6
      - A 2300-clock modulator run takes about 54 minutes.
      - serious
-     - The record is 1100 clocks (1024 samples) at tt. At the measured rate it takes about 100 minutes, so it
-       is now a make target and not in CI (DR14, DR15).
-     - ``make modulator``; the measured rate is in the README.
+     - The record is 1100 clocks (1024 samples) at tt, run by the modulator bench of the configuration at about
+       61 minutes (R2).
+     - The modulator bench; the measured rate is in the README.
    * - DR7
      - A minimum-length switch at vcm gets 0.54 V of drive at ss_cold against a threshold of 0.63 V.
      - serious
@@ -61,10 +61,9 @@ First review
    * - DR8
      - A 512-clock SNDR reads 8 to 35 dB low with a plain window and moves with the tone's phase at fs/4.
      - moderate
-     - Tone fitted and removed at a fixed phase, residual read in band through a Blackman-Harris window with
-       each bin normalised for what the fit removed.
-     - Unit tests of the estimator on white noise of known level, on a halved tone and over three phases; the
-       model's use of it is not built yet.
+     - Replaced by the estimator of R1: a coherent tone off fs/4, fitted on a Hann-windowed record.
+     - Unit tests of the estimator on white noise of known level, on a halved tone and over three phases, and on
+       the ideal loop's bitstream (R1); the model's use of it is not built yet.
    * - DR9
      - A resonator clipping in oscillation gives a decay ratio of 1.0.
      - moderate
@@ -137,13 +136,13 @@ within 0.46 V).
      - serious
      - Find why the whole macro runs 4 to 7 times slower than planned (about 4.5 Newton iterations a time point
        and 3000 time points a microsecond, most at the clock edges), and reuse one operating point for every
-       code of a trim search. Not fixed yet.
+       code of a trim search. Partly fixed by R2.
      - The wakeup bench's minutes setting (90); CI's wall time in the README.
    * - DR15
      - Outside CI the power and function_tt rows are never measured there, so no release can be cut.
      - serious
-     - The same speed-up, then the modulator bench back in the configuration. Not fixed yet.
-     - ``make modulator``; both rows stand in the pending list.
+     - The modulator bench is back in the configuration (R2); its transient stops at a clock edge (R6).
+     - The modulator bench; both rows stand in the pending list.
    * - DR16
      - The op-amps' pull on f0 at 173 MHz may leave res2 1.4% low at code 0 at ss_hot.
      - serious
@@ -172,7 +171,7 @@ within 0.46 V).
    * - DR20
      - ngspice's rshunt of 1 GOhm would add 0.3 to 1.1 uA to the power-down current.
      - moderate
-     - The power-down bench runs without it; only the wakeup and modulator benches use it.
+     - No bench uses rshunt now.
      - Power-down bench.
    * - DR21
      - The preamp's tail has 6 to 11 mV of headroom against 50 mV, which the summing node's common-mode errors can
@@ -186,3 +185,76 @@ within 0.46 V).
      - moderate
      - The model is to clip each state at the swing measured at its corner.
      - Not built yet: the model stands in the pending list.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed against the specification and the plan by reading its netlists, benches,
+measurement code and pending list and by short runs at one corner each. The table gives each finding in the
+project's terms, with what is fixed and what is open in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 30 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The short-record estimator read the ideal loop's own bitstream 15 to 35 dB below its long-record figure,
+       and 36 to 51 dB with the tone at exactly fs/4, so the function figures said nothing about the circuit.
+     - serious
+     - Fixed. ``sndr_short_record`` uses a periodic Hann window read in one-bin slices inside the band, fits the
+       tone on the windowed record, and takes only a coherent tone off fs/4. ``sndr_fft`` scales the noise for
+       the band bins that the tone takes. The modulator bench uses bin 257 of 1024. The wakeup bench keeps its
+       tone at 8 MHz and no longer prints an SNDR; its coherent-tone transient is open.
+     - ``tests/test_estimator.py``: 24 records of the ideal loop at each length, median within 3 dB of the long
+       record and worst at least 3 dB above the row's limit (1024 clocks: median 69.3 against 70.6 dB, worst
+       64.8 dB; 512 clocks: 65.3 against 67.7 dB, worst 61.6 dB).
+   * - R2
+     - The whole macro ran at 175 s per simulated microsecond, so the function_tt record could not run in CI.
+     - serious
+     - Partly fixed. KLU with trtol 15, chosen against a 0.25 ns-step reference, and a sequencer of 7 flip-flops
+       and 306 transistors in place of 8 and 380 give 106 to 116 s per microsecond. The modulator bench is in
+       ``signoff/kimbp.toml``. The CPU budget of 200 minutes is open.
+     - The study runs named in the design notes; the README's measured rate; the bench wall times and CPU time
+       that ``.ci/run`` prints.
+   * - R3
+     - The supply-rejection bench holds a DAC at one decision, which saturates res2 and detunes res1.
+     - serious
+     - Open.
+     - psrr bench at every corner and 30 samples.
+   * - R4
+     - The Rz window between Q of 40 at ss_cold and decay at ff_hot is about 4 Ohm, because the op-amps' unity-gain
+       frequency in place moves with temperature and process.
+     - serious
+     - Open.
+     - resonator and ringdown benches.
+   * - R5
+     - Power-down current of 5.5 uA at ff_hot against 5 uA.
+     - serious
+     - Open. The leaner sequencer takes 0.69 uA from vddd; the total is 5.54 uA.
+     - powerdown bench at ff_hot.
+   * - R6
+     - Whole-macro transients stop at a clock edge on a too small timestep.
+     - serious
+     - Open. The stop reproduces with seven kit flip-flops alone; a Newton iteration of the kit's PSP model turns
+       to NaN and every retry starts from it (design notes). No solver setting tried removes it at an
+       affordable cost.
+     - wakeup and modulator benches; the stops are listed in the pending list.
+   * - R7
+     - Measurements that pass on nothing: settling time on an envelope that never left the band, a decay ratio
+       without a floor on the kick, and tuning and Q with both switches of every DAC on.
+     - moderate
+     - Open.
+     - unit tests; trim and resonator benches.
+   * - R8
+     - Build and plumbing: PDK_ROOT not exported by the Makefile, ``.ci/run`` checking neither vvp nor the kit,
+       the probe cell inheriting the wakeup bench, resonator lengths typed twice, modulator attempts unrecorded.
+     - moderate
+     - Partly fixed: the Makefile exports PDK_ROOT, ``.ci/run`` checks vvp and the kit and prints each bench
+       run's wall time, and the modulator runs in the configuration. The probe cell's bench and the resonator
+       lengths are open.
+     - a CI run on a clean clone.

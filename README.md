@@ -19,40 +19,47 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 ## Results
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
-estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
-figures are the worst over the five corners of the CI run (`signoff run signoff/kimbp.toml` on a clean clone) of the circuits and benches in this tree.
+estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Rows marked
+"CI run" are the worst over the five corners of the first CI run (`signoff run signoff/kimbp.toml` on a clean
+clone), whose circuits and benches those rows still use. Rows marked "signoff sim" come from
+`signoff sim signoff/kimbp.toml BENCH --corner ...` on this tree, with the whole-macro settings of the CI run.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| tuning, f0 error at the corner's code | at most 1% | 0.19% | ss_hot, code 5 | CI, trim | met |
-| q, lower of the two resonators, mid and trimmed code | at least 40 | 39.7 | ss_cold, res2 at mid code | CI, resonator | missed, pending |
-| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI, ringdown | met |
-| psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI, psrr | missed, pending |
-| psrr_mismatch, 30 samples at tt | at least 40 dB | 23.1 dB | tt, worst sample | CI, psrr | missed, pending |
-| wakeup, release to envelope within 10% | at most 2 us | 1.30 us | ff_cold and ff_hot; tt, ss_hot and ss_cold stopped in ngspice | CI, wakeup | not measured everywhere, pending |
-| function, 512-clock SNDR after wake-up | at least 50 dB | 36.8 dB | ff_cold (41.7 dB at ff_hot); tt, ss_hot and ss_cold stopped in ngspice | CI, wakeup | missed, pending |
-| powerdown, supply current | at most 5 uA | 5.59 uA | ff_hot | CI, powerdown | missed, pending |
-| stability_dm, phase margin | at least 45 deg | 64.2 deg | ff_cold | CI, stability | met |
-| stability_cm, phase margin | at least 45 deg | 80.5 deg | ff_hot | CI, stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt | `make modulator`, not completed yet | not in CI, pending |
-| power | at most 18 mW | not measured | tt | `make modulator`, not completed yet | not in CI, pending |
+| tuning, f0 error at the corner's code | at most 1% | 0.19% | ss_hot, code 5 | CI run, trim | met |
+| q, lower of the two resonators, mid and trimmed code | at least 40 | 39.7 | ss_cold, res2 at mid code | CI run, resonator | missed, pending |
+| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI run, ringdown | met |
+| psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI run, psrr | missed, pending |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | 23.1 dB | tt, worst sample | CI run, psrr | missed, pending |
+| wakeup, release to envelope within 10% | at most 2 us | 1.32 us | ss_cold; tt, ss_hot, ff_cold and ff_hot stopped in ngspice | signoff sim, wakeup | not measured everywhere, pending |
+| function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
+| powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | signoff sim, powerdown | missed, pending |
+| stability_dm, phase margin | at least 45 deg | 64.2 deg | ff_cold | CI run, stability | met |
+| stability_cm, phase margin | at least 45 deg | 80.5 deg | ff_hot | CI run, stability | met |
+| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt, stopped in ngspice at 10.78 us of 34.4 | signoff sim, modulator | pending |
+| power | at most 18 mW | not measured | tt, same run | signoff sim, modulator | pending |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
-| in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.5 dBFS | tt | `signoff sim signoff/kimbp.toml noise --corner tt` | estimate |
+| in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.3 dBFS | tt | signoff sim, noise | estimate |
 
 The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.7 dB at -3 dBFS for the rounded DAC sizes; that is
-a model of the ideal loop, not of the circuit. The items that are not built yet (model, sequencer bench and flow,
-drawn res1, planted faults) are listed in `signoff/pending`.
+a model of the ideal loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
+-6 dBFS within 1.4 dB (median of 24 records of 1024 clocks, worst 64.8 dB) of its 65536-sample figure of 70.6 dB
+(`tests/test_estimator.py`). The items that are not built yet (model, sequencer bench and flow, drawn res1,
+planted faults) are listed in `signoff/pending`.
 
 ![resonator responses at tt](doc/resonator_tt.png)
 
 ## Simulation time
 
-The whole macro has about 850 sg13_lv transistors, 380 of them in the sequencer's kit cells. In ngspice it runs at
-about 180 s per simulated microsecond (reltol 1e-3, 1 ns steps, measured on 1.5 to 2.5 us runs at tt and
-ss_cold, and 163 to 171 s in CI's wakeup runs): each PSP evaluation costs about 12 us, a Newton iteration about 14 ms, and the clock edges need about 3000
-time points a microsecond with 4 to 5 iterations each. That is four to seven times slower than planned. The
-18.5 us wakeup record therefore takes about 55 minutes a corner, and the 1100-clock modulator record about
-100 minutes, so the modulator runs as `make modulator` and not in CI. CI took 90 minutes on 8 cores, 89 of them in the spec check, with the five wakeup runs as the long pole.
+The whole macro has 787 sg13_lv transistors, 306 of them in the sequencer's kit cells. Each PSP evaluation costs
+about 10.5 us and takes 90% of the run time (ngspice's own count on 1 us at tt: 98.5 s of 109 s in matrix load,
+11638 Newton iterations on 2384 time points). The macro transients run with KLU and trtol 15 at reltol 1e-3,
+which over the first 36 decisions at tt gave the same decisions as a run with 0.25 ns steps at reltol 1e-4 on
+18% fewer time points than the first cut's settings. The measured rate is 106 s per simulated microsecond for
+the tt modulator record (10.78 us in 19 minutes) and 115.5 s in the ss_cold wakeup run, against 175 s for the
+first cut. The 1100-clock modulator record would therefore take about 61 minutes, but ngspice stops the
+whole-macro transients at clock edges (see `doc/design_notes.rst`), so function_tt and power are not measured
+yet. `.ci/run` prints each bench run's wall time and the CPU time of the whole run.
 
 ## Ports
 
@@ -77,7 +84,7 @@ kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`, 
 
 | Command | What it does |
 |---|---|
-| `make modulator` | builds everything and runs the whole macro at tt, printing SNDR and power and writing the bitstream's spectrum to `build/modulator_spectrum.png` |
+| `make modulator` | builds everything and runs the modulator bench of `signoff/kimbp.toml` at tt, printing SNDR and power and writing the bitstream's spectrum to `build/modulator_spectrum.png` |
 | `make test` | builds everything, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 ## Layout of the tree
