@@ -160,10 +160,11 @@ Whole macro at 175 s per simulated microsecond
    10.5 us, and 90% of the run goes into them (98.5 s of 109 s in matrix load on 1 us at tt). Fix, in part: the
    sequencer was cut from 8 flip-flops and 380 transistors to 7 and 306 (bias_en stays a registered stage after
    the two-flop synchroniser, the settling count is a three-bit shift register that stops once the loop runs,
-   and int_reset and ready are inverters on loop_en), and the macro benches run with KLU and trtol 15. Against a
+   int_reset is an inverter on loop_en and ready one on int_reset), and the macro benches run with KLU and trtol 15. Against a
    run with 0.25 ns steps at reltol 1e-4 over the first 36 decisions at tt, KLU with trtol 10 or 15 gave the
-   same decisions and resonator outputs within 2% rms, on 4370 and 3983 time points against 4834 for the first
-   cut's settings; trtol 20, trap and 1.5 ns steps flipped a decision at 1.19 us. The rate is now 106 to 116 s
+   same decisions on 4370 and 3983 time points against 4834 for the first cut's settings, with res1's output
+   1.5% and res2's 7.6% rms from the reference (1.6% and 8.3% for the first cut's settings); trtol 20 and trap
+   flipped a decision at 1.19 us and 1.5 ns steps one at 1.63 us. The rate is now 106 to 116 s
    per microsecond. The cut sequencer saved only 2% of the time on the same window (239 s against 244 s), less
    than its share of the transistors.
 

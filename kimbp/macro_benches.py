@@ -12,9 +12,9 @@ FS = 32e6
 PERIOD = 1 / FS
 FULL_SCALE = 0.5
 
-# Settings chosen against a 0.25 ns-step run at reltol 1e-4 over the first 36 decisions at tt: KLU with trtol 15
-# gave the same decisions and resonator outputs within 2% rms with 18% fewer time points than gear alone.
-# trap, or 1.5 ns steps, flipped decisions within 40 clocks; trap with 2 ns steps stopped at a clock edge.
+# Settings chosen against a 0.25 ns-step run at reltol 1e-4 over the first 36 decisions at tt. KLU with trtol 15
+# gave the same decisions on 18% fewer time points, with res1's and res2's outputs 1.5% and 7.6% rms from the
+# reference against 1.6% and 8.3% for the first cut's settings. trap, trtol 20 or 1.5 ns steps flipped a decision.
 RELTOL = "1e-3"
 SOLVER = "klu trtol=15"
 OUTPUTS = ("o1", "o2", "o3", "o4")
