@@ -156,17 +156,17 @@ Ring-down of res2 read as growth
 
 Whole macro at 175 s per simulated microsecond
    The first cut's whole-macro transient needed about 100 minutes for the 1100-clock modulator record, so the
-   function_tt and power rows could not run in CI. Cause: each evaluation of the kit's PSP model costs about
-   10.5 us, and 90% of the run goes into them (98.5 s of 109 s in matrix load on 1 us at tt). Fix, in part: the
-   sequencer was cut from 8 flip-flops and 380 transistors to 7 and 306 (bias_en stays a registered stage after
-   the two-flop synchroniser, the settling count is a three-bit shift register that stops once the loop runs,
-   int_reset is an inverter on loop_en and ready one on int_reset), and the macro benches run with KLU and trtol 15. Against a
-   run with 0.25 ns steps at reltol 1e-4 over the first 36 decisions at tt, KLU with trtol 10 or 15 gave the
-   same decisions on 4370 and 3983 time points against 4834 for the first cut's settings, with res1's output
-   1.5% and res2's 7.6% rms from the reference (1.6% and 8.3% for the first cut's settings); trtol 20 and trap
-   flipped a decision at 1.19 us and 1.5 ns steps one at 1.63 us. The rate is now 106 to 116 s
-   per microsecond. The cut sequencer saved only 2% of the time on the same window (239 s against 244 s), less
-   than its share of the transistors.
+   function_tt and power rows could not run in CI. Cause: each evaluation of the kit's PSP model costs about 10.5
+   us, and 90% of the run goes into them (98.5 s of 109 s in matrix load on 1 us at tt). Fix, in part: the
+   sequencer was cut from 8 flip-flops and 380 transistors to 7 and 306 (bias_en stays a registered stage after the
+   two-flop synchroniser, the settling count is a three-bit shift register that stops once the loop runs, int_reset
+   is an inverter on loop_en and ready one on int_reset), and the macro benches run with KLU and trtol 15. Against
+   a run with 0.25 ns steps at reltol 1e-4 over the first 36 decisions at tt, KLU with trtol 10 or 15 gave the same
+   decisions on 4370 and 3983 time points against 4834 for the first cut's settings, with res1's output 1.5% and
+   res2's 7.6% rms from the reference (1.6% and 8.3% for the first cut's settings); trtol 20 and trap flipped a
+   decision at 1.19 us and 1.5 ns steps one at 1.63 us. The rate is now 106 to 116 s per microsecond. The cut
+   sequencer saved only 2% of the time on the same window (239 s against 244 s), less than its share of the
+   transistors.
 
 Timestep too small in the whole macro
    The whole-macro transient stops at a clock edge with ngspice's "timestep too small", reported at vdda or at
