@@ -182,6 +182,11 @@ Timestep too small in the whole macro
    iterations, as the simulator's own MOS models do. gmin from 1e-15 to 1e-9, itl4 from 4 to 50, reltol 1e-4,
    abstol 1e-9, maxord 1, trap, KLU and pivrel each moved the stop or left it in place, and so did removing the
    model's noise node, its safe-operating-area check and its derivative outputs in the test copy. A cshunt of 1 fF
-   and a chgtol of 1e-15 or 1e-16 carried the seven-flop case past 4 us, and chgtol 1e-15 costs 69% more time
-   points in the whole macro. The project uses the kit's model unchanged, so the cause is open, and the wakeup,
-   function, function_tt and power rows stand in the pending list with it.
+   and a chgtol of 1e-15 or 1e-16 carried the seven-flop case past 4 us. In the whole macro chgtol 1e-15 takes 69%
+   more time points (6716 against 3983 on the reference window, with the same 36 decisions), and with it the wakeup
+   runs at tt and ff_hot, which stop without it, ran their whole 18.5 us (wake-up in 1.19 us and 1.29 us, signoff
+   sim, at 237 and 224 s per simulated microsecond with other runs sharing the cores), and the tt modulator record
+   ran 105 minutes without a stop until the bench's own time limit ended it. That is not yet shown on every corner,
+   and at its cost the modulator record would take about 100 minutes, beyond CI's 75-minute target, so the macro
+   benches keep KLU with trtol 15. The project uses the kit's model unchanged, so the cause is open, and the
+   wakeup, function, function_tt and power rows stand in the pending list with it.

@@ -241,8 +241,8 @@ project's terms, with what is fixed and what is open in this tree.
      - Whole-macro transients stop at a clock edge on a too small timestep.
      - serious
      - Open. The stop reproduces with seven kit flip-flops alone; a Newton iteration of the kit's PSP model turns
-       to NaN and every retry starts from it (design notes). No solver setting tried removes it at an
-       affordable cost.
+       to NaN and every retry starts from it (design notes). chgtol 1e-15 carried two stopped wakeup runs
+       through, at 69% more time points, which the modulator record cannot afford in CI.
      - wakeup and modulator benches; the stops are listed in the pending list.
    * - R7
      - Measurements that pass on nothing: settling time on an envelope that never left the band, a decay ratio

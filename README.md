@@ -19,27 +19,26 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 ## Results
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
-estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Rows marked
-"CI run" are the worst over the five corners of the first CI run (`signoff run signoff/kimbp.toml` on a clean
-clone), whose circuits and benches those rows still use. Rows marked "signoff sim" come from
-`signoff sim signoff/kimbp.toml BENCH --corner ...` on this tree, with the whole-macro settings of the CI run.
+estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
+figures are the worst over the five corners of the CI run of this tree (`.ci/run` on a clean clone, which runs
+`signoff run signoff/kimbp.toml`).
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| tuning, f0 error at the corner's code | at most 1% | 0.19% | ss_hot, code 5 | CI run, trim | met |
-| q, lower of the two resonators, mid and trimmed code | at least 40 | 39.7 | ss_cold, res2 at mid code | CI run, resonator | missed, pending |
-| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI run, ringdown | met |
-| psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI run, psrr | missed, pending |
-| psrr_mismatch, 30 samples at tt | at least 40 dB | 23.1 dB | tt, worst sample | CI run, psrr | missed, pending |
-| wakeup, release to envelope within 10% | at most 2 us | 1.32 us | ss_cold; tt, ss_hot, ff_cold and ff_hot stopped in ngspice | signoff sim, wakeup | not measured everywhere, pending |
+| tuning, f0 error at the corner's code | at most 1% | 0.19% | ss_hot, code 5 | CI, trim | met |
+| q, lower of the two resonators, mid and trimmed code | at least 40 | 39.7 | ss_cold, res2 at mid code | CI, resonator | missed, pending |
+| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI, ringdown | met |
+| psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI, psrr | missed, pending |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | 23.1 dB | tt, worst sample | CI, psrr | missed, pending |
+| wakeup, release to envelope within 10% | at most 2 us | 1.32 us | ss_cold; tt, ss_hot, ff_cold and ff_hot stopped in ngspice | CI, wakeup | not measured everywhere, pending |
 | function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
-| powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | signoff sim, powerdown | missed, pending |
-| stability_dm, phase margin | at least 45 deg | 64.2 deg | ff_cold | CI run, stability | met |
-| stability_cm, phase margin | at least 45 deg | 80.5 deg | ff_hot | CI run, stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt, stopped in ngspice at 10.78 us of 34.4 | signoff sim, modulator | pending |
-| power | at most 18 mW | not measured | tt, same run | signoff sim, modulator | pending |
+| powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | CI, powerdown | missed, pending |
+| stability_dm, phase margin | at least 45 deg | 64.2 deg | ff_cold | CI, stability | met |
+| stability_cm, phase margin | at least 45 deg | 80.5 deg | ff_hot | CI, stability | met |
+| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt, stopped in ngspice at 10.78 us of 34.4 | CI, modulator | pending |
+| power | at most 18 mW | not measured | tt, same run | CI, modulator | pending |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
-| in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.3 dBFS | tt | signoff sim, noise | estimate |
+| in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.3 dBFS | tt | `signoff sim signoff/kimbp.toml noise --corner tt` | estimate |
 
 The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.7 dB at -3 dBFS for the rounded DAC sizes; that is
 a model of the ideal loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
@@ -53,13 +52,17 @@ planted faults) are listed in `signoff/pending`.
 
 The whole macro has 787 sg13_lv transistors, 306 of them in the sequencer's kit cells. Each PSP evaluation costs
 about 10.5 us and takes 90% of the run time (ngspice's own count on 1 us at tt: 98.5 s of 109 s in matrix load,
-11638 Newton iterations on 2384 time points). The macro transients run with KLU and trtol 15 at reltol 1e-3,
-which over the first 36 decisions at tt gave the same decisions as a run with 0.25 ns steps at reltol 1e-4 on
-18% fewer time points than the first cut's settings. The measured rate is 106 s per simulated microsecond for
-the tt modulator record (10.78 us in 19 minutes) and 115.5 s in the ss_cold wakeup run, against 175 s for the
-first cut. The 1100-clock modulator record would therefore take about 61 minutes, but ngspice stops the
-whole-macro transients at clock edges (see `doc/design_notes.rst`), so function_tt and power are not measured
-yet. `.ci/run` prints each bench run's wall time and the CPU time of the whole run.
+11638 Newton iterations on 2384 time points). The macro transients run with KLU and trtol 15 at reltol 1e-3, which
+over the first 36 decisions at tt gave the same decisions as a run with 0.25 ns steps at reltol 1e-4 on 18% fewer
+time points than the first cut's settings. The measured rate is 106 s per simulated microsecond for the tt
+modulator record (10.78 us in 19 minutes of `signoff sim`), 115.5 s for an ss_cold wakeup run of `signoff sim` and
+133 s for the same run in CI, where more runs shared the cores, against 175 s for the first cut. The 1100-clock
+modulator record would therefore take about 61 minutes, but ngspice stops the whole-macro transients at clock edges
+(see `doc/design_notes.rst`), so function_tt and power are not measured yet. `.ci/run` prints each bench run's wall
+time and the CPU time of the whole run. On this tree it took 79 minutes on 8 cores and 362 CPU-minutes, with two
+other whole-macro simulations sharing the cores. Nearly all of it (4745 s) was the spec check, whose longest runs
+were the ss_cold wakeup run (44 minutes), the ss_hot one (34 minutes until ngspice stopped it) and the modulator
+run (25.5 minutes until ngspice stopped it).
 
 ## Ports
 
