@@ -38,7 +38,7 @@ Element values
      - 9, 1.5, 5.5 and 2 units of 5 uA
      - ``make loop``
    * - Ideal peak SQNR of the scaled loop
-     - 70.7 dB at -3 dBFS
+     - 70.4 dB at -3 dBFS
      - ``make loop`` (model of the loop, no circuit)
 
 Ports

@@ -15,7 +15,7 @@ Input overload at half scale
 DAC sizes rounded to whole units
    With whole 5 uA units DAC3 needed 1.6 units, and rounding it moved a3 by 25%. Fix: DAC sizes are counted in
    half units, the state scales are lowered until DAC1 and DAC4 are whole half units, Rs is set so that DAC5 is
-   exact, and only DAC3 is rounded (by 4%). The rounded loop is simulated again and reaches 70.7 dB. DAC3
+   exact, and only DAC3 is rounded (by 4%). The rounded loop is simulated again and reaches 70.4 dB. DAC3
    (1.5 units) and DAC4 (5.5 units) are simulated with a fractional m and need a half-width cell in layout.
 
 Measurements
@@ -27,16 +27,16 @@ Short-record SNDR read high
    is normalised by the window energy that is left after the fit's projection, which is exact for white noise.
 
 Short records of the ideal loop read 15 to 35 dB low
-   The Blackman-Harris estimator read the ideal loop's own bitstream at -6 dBFS, 68.7 dB on 65536 samples, at
-   35 to 54 dB on 512-clock slices and 40 to 59 dB on 1024-clock slices, so the function figures of the first
-   CI run said nothing about the circuit. Cause: the window's main lobe of four bins each side is wider than the
-   band, so the shaped noise just outside the band leaks in, and with the tone at exactly fs/4 the third
-   harmonic aliases onto it. Fix: ``sndr_short_record`` reads a periodic Hann window in one-bin slices half a
-   bin inside the band edges, fits the tone on the windowed record instead of cutting out its bins, and takes
-   only a coherent tone off fs/4. On 24 slices of the ideal loop (``tests/test_estimator.py``) it reads a median
-   of 69.3 dB against 70.6 dB on the long record at 1024 clocks (tone bin 257), worst 64.8 dB, and 65.3 dB
-   against 67.7 dB at 512 clocks (bin 129), worst 61.6 dB. ``sndr_fft`` now scales the noise for the band bins
-   that the tone takes.
+   The Blackman-Harris estimator read the ideal loop's own bitstream at -6 dBFS, 68.7 dB on 65536 samples, at 35 to
+   54 dB on 512-clock slices and 40 to 59 dB on 1024-clock slices, so the function figures of the first CI run said
+   nothing about the circuit. Cause: the window's main lobe of four bins each side is wider than the band, so the
+   shaped noise just outside the band leaks in, and with the tone at exactly fs/4 the third harmonic aliases onto
+   it. Fix: ``sndr_short_record`` reads a periodic Hann window in one-bin slices half a bin inside the band edges,
+   fits the tone on the windowed record instead of cutting out its bins, and takes only a coherent tone off fs/4.
+   On 24 slices of the ideal loop (``tests/test_estimator.py``) it reads a median of 69.3 dB against 70.6 dB on the
+   long record at 1024 clocks (tone bin 257), worst 64.8 dB, and 65.3 dB against 67.7 dB at 512 clocks (bin 129),
+   worst 61.6 dB. ``sndr_fft`` now scales the noise for the band bins that the tone takes, which reads the ideal
+   loop's peak SQNR at -3 dBFS as 70.4 dB instead of 70.7 dB.
 
 Op-amp
 ------

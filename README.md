@@ -40,7 +40,7 @@ figures are the worst over the five corners of the CI run of this tree (`.ci/run
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
 | in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.3 dBFS | tt | `signoff sim signoff/kimbp.toml noise --corner tt` | estimate |
 
-The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.7 dB at -3 dBFS for the rounded DAC sizes; that is
+The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.4 dB at -3 dBFS for the rounded DAC sizes; that is
 a model of the ideal loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
 -6 dBFS within 1.4 dB (median of 24 records of 1024 clocks, worst 64.8 dB) of its 65536-sample figure of 70.6 dB
 (`tests/test_estimator.py`). The items that are not built yet (model, sequencer bench and flow, drawn res1,
