@@ -169,24 +169,30 @@ Whole macro at 175 s per simulated microsecond
    transistors.
 
 Timestep too small in the whole macro
-   The whole-macro transient stops at a clock edge with ngspice's "timestep too small", reported at vdda or at
-   whichever node is first in the numbering. The first CI run stopped three of its five wakeup transients this way
-   (ss_hot at 1.6 us, ss_cold at 10.7 us, tt at 17.8 us). With KLU and trtol 15 the wakeup runs stopped at tt (1.06
-   us), ss_hot (15.9 us), ff_cold (9.13 us) and ff_hot (3.28 us), and the tt modulator record at 10.78 us. The stop
-   reproduces without the analog part. Seven kit flip-flops (sg13g2_dfrbpq_1) clocked through a kit clock gate from
-   a source with 1 ns edges stop at 0.157 us at tt, and the sequencer alone stops at 2.31 us, while both run 3 us
-   with 100 ps edges. A test copy of the kit's PSP model that prints its terminal voltages showed what happens
-   there. At a clock edge one Newton iteration turns every node voltage into NaN, although each device's currents
-   and charges at the iteration before were finite, and every retry at a shorter step starts from the NaN solution,
-   so the step shrinks to 1e-21 s and the run stops. The model does not limit its terminal voltages between
-   iterations, as the simulator's own MOS models do. gmin from 1e-15 to 1e-9, itl4 from 4 to 50, reltol 1e-4,
-   abstol 1e-9, maxord 1, trap, KLU and pivrel each moved the stop or left it in place, and so did removing the
-   model's noise node, its safe-operating-area check and its derivative outputs in the test copy. A cshunt of 1 fF
-   and a chgtol of 1e-15 or 1e-16 carried the seven-flop case past 4 us. In the whole macro chgtol 1e-15 takes 69%
-   more time points (6716 against 3983 on the reference window, with the same 36 decisions), and with it the wakeup
-   runs at tt and ff_hot, which stop without it, ran their whole 18.5 us (wake-up in 1.19 us and 1.29 us, signoff
-   sim, at 237 and 224 s per simulated microsecond with other runs sharing the cores), and the tt modulator record
-   ran 105 minutes without a stop until the bench's own time limit ended it. That is not yet shown on every corner,
-   and at its cost the modulator record would take about 100 minutes, beyond CI's 75-minute target, so the macro
-   benches keep KLU with trtol 15. The project uses the kit's model unchanged, so the cause is open, and the
-   wakeup, function, function_tt and power rows stand in the pending list with it.
+   The whole-macro transient stopped at a clock edge with ngspice's "timestep too small", reported at vdda or at
+   whichever node is first in the numbering. With KLU and trtol 15 the wakeup runs stopped at tt (1.06 us), ss_hot
+   (15.9 us), ff_cold (9.13 us) and ff_hot (3.28 us), and the tt modulator record at 10.78 us. Seven kit
+   flip-flops clocked through a kit clock gate from a source with 1 ns edges stop the same way at 0.157 us.
+   Cause: a test copy of the kit's PSP model that prints every evaluation with a terminal beyond 3 V showed the ff_hot
+   stop at 3.28182 us. In one Newton iteration at that clock edge the nodes of the quantizer's SR latch and first
+   retiming flip-flop went to several hundred volts (up to 700 V) while vdda stayed at 1.37 V. The model, which has
+   no voltage limiting, overflowed at that bias, and the next solution was NaN. Every retry at a shorter step starts
+   from it, because ngspice hands an OSDI model the last iterate and not a prediction from the accepted time
+   points, so the step shrinks to 1e-21 s. Smaller excursions (up to 49 V at the edge 31 ns earlier) recovered. The
+   regenerative latch nodes carry a few femtocoulombs, below the default charge tolerance of 1e-14 C, so the step
+   control did not shorten the step through their regeneration. A copy of the model compiled here stopped at the
+   same instant as the kit's binary. gmin, itl4, reltol 1e-4, abstol, maxord 1, trap and pivrel did not cure it.
+   Fix: the macro benches run with chgtol 3e-15. Over the 34 decisions to 2 us of the tt wakeup deck it gives the
+   same decisions as a run with 0.25 ns steps at reltol 1e-4 and chgtol 1e-15, with the four resonator outputs
+   1.4%, 1.3%, 5.0% and 5.6% rms from it, on 101 time points per clock. chgtol 1e-15 gives the same accuracy on
+   132 points. A copy without chgtol, whose quantizer logic ran from vddd and which passed this window, took 75
+   points and read 1.4%, 1.3%, 4.6% and 5.2%. With chgtol 3e-15 the wakeup decks
+   that stopped ran through at tt (2 us), ff_hot (4 us) and ff_cold (10 us). A 2 ns maximum step in place of 1 ns
+   saves 10% of the points but moves the resonator outputs 7% to 20% from the reference, so the step stays at
+   1 ns.
+
+Wakeup record shortened
+   The wakeup bench ran 18.5 us and took its settled envelope over the last 8 us, which cost about 40 minutes a
+   corner at chgtol 3e-15. On the ss_hot run of 16.5 us the wake-up read 1.2625 us with the settled value over the
+   last 8 us and the same 1.2625 us when the record was cut at 10.5 us with the settled value over its last 5 us
+   (settled envelope 0.1031 and 0.1032 V). The bench now stops at 10.5 us with a 5 us settled span.

@@ -40,7 +40,8 @@ First review
    * - DR4
      - A 250 ns envelope window swings 23 to 50% with the shaped quantization noise of resonator 1.
      - serious
-     - Centred 2 us window, wake-up as the last exit from the 10% band, settled value over the last 8 us.
+     - Centred 2 us window, wake-up as the last exit from the 10% band, settled value over the last 5 us of a
+       10.5 us record.
      - Unit tests of the envelope code on a known step and an unsettled record; wakeup bench at every corner.
    * - DR5
      - With the iref diode opened in power-down, the forced 20 uA leaves through vdda and idd reads negative.

@@ -12,11 +12,13 @@ FS = 32e6
 PERIOD = 1 / FS
 FULL_SCALE = 0.5
 
-# Settings chosen against a 0.25 ns-step run at reltol 1e-4 over the first 36 decisions at tt. KLU with trtol 15
-# gave the same decisions on 18% fewer time points, with res1's and res2's outputs 1.5% and 7.6% rms from the
-# reference against 1.6% and 8.3% for the first cut's settings. trap, trtol 20 or 1.5 ns steps flipped a decision.
+# Settings chosen against a 0.25 ns-step run at reltol 1e-4 over the first decisions at tt. KLU with trtol 15
+# gave the same decisions on 18% fewer time points; trap, trtol 20 or 1.5 ns steps flipped a decision.
+# chgtol 3e-15 makes the step control follow the femtofarad charges of the latch and flip-flop nodes, so that
+# Newton starts near the solution at each regeneration. With the default 1e-14 an iteration there can throw
+# those nodes to hundreds of volts, where the kit's PSP model, which has no limiting, overflows and the run stops.
 RELTOL = "1e-3"
-SOLVER = "klu trtol=15"
+SOLVER = "klu trtol=15 chgtol=3e-15"
 OUTPUTS = ("o1", "o2", "o3", "o4")
 
 
@@ -43,6 +45,10 @@ def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0):
         f"wrdata {tag}.dat v(pd) v(dout) v(clk) {differences} i(vsupply) i(vdigital)",
         ".endc",
     ])
+
+
+def run(sim, name, deck, minutes):
+    return sim.run(name, deck, minutes=minutes, reltol=RELTOL, extra=SOLVER)
 
 
 class Record:

@@ -4,7 +4,7 @@ import numpy as np
 
 from kimbp.bench import Simulator
 from kimbp.loop_benches import trimmed_code
-from kimbp.macro_benches import RELTOL, SOLVER, PERIOD, Record, Timer, macro_deck
+from kimbp.macro_benches import PERIOD, Record, Timer, macro_deck, run
 from kimbp.spectrum import sndr_short_record
 
 CLOCKS = 1100
@@ -41,7 +41,7 @@ def main():
     tone = TONE_BIN / SAMPLES / PERIOD
     stop = CLOCKS * PERIOD
     timer = Timer()
-    sim.run("modulator", macro_deck(code, tone, -6.0, RELEASE, stop, "modulator"), minutes=105, reltol=RELTOL, extra=SOLVER)
+    run(sim, "modulator", macro_deck(code, tone, -6.0, RELEASE, stop, "modulator"), minutes=105)
     seconds = timer.seconds()
     record = Record(sim, "modulator")
     bits = record.last_bits(SAMPLES)

@@ -1,19 +1,19 @@
 from kimbp.bench import Simulator
 from kimbp.envelope import envelope, settling_time, uniform
 from kimbp.loop_benches import trimmed_code
-from kimbp.macro_benches import RELTOL, SOLVER, Record, Timer, macro_deck
+from kimbp.macro_benches import Record, Timer, macro_deck, run
 
 RELEASE = 0.5e-6
-STOP = 18.5e-6
+STOP = 10.5e-6
 WINDOW = 2e-6
-SETTLED = 8e-6
+SETTLED = 5e-6
 
 
 def main():
     sim = Simulator()
     code = trimmed_code(sim)[0]
     timer = Timer()
-    sim.run("wakeup", macro_deck(code, 8e6, -6.0, RELEASE, STOP, "wakeup"), minutes=80, reltol=RELTOL, extra=SOLVER)
+    run(sim, "wakeup", macro_deck(code, 8e6, -6.0, RELEASE, STOP, "wakeup"), minutes=80)
     record = Record(sim, "wakeup")
     release = record.release()
     grid, first = uniform(record.time, record.outputs["o2"], 1 / 320e6)
