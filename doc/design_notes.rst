@@ -140,6 +140,18 @@ Power-down leak of 240 uA at ff_hot
    divider opens at the top through a PMOS, so vcm falls to vss, and two PMOS clamps tie the output gates to
    vdda in pd.
 
+Whole macro
+-----------
+
+Noise notch above the band
+   The first whole-macro record at tt (1024 samples, -6 dBFS on bin 257) read 49.6 dB with chgtol 3e-15 and 55.6
+   dB with chgtol 1e-15, against 56 dB. Both bitstreams carry shaped noise at -47 to -55 dB per bin in the lower
+   half of the band, and their noise minimum lies near 8.18 MHz. Cause: res1's resonance depends on the DACs'
+   switch state. At code 89 its AC response peaks at 8.01 MHz with both switches of every DAC on, the state in
+   which the trim search measures it, and at 8.16 MHz with the DACs held at either decision, which is the state of
+   every clock in operation. With the DACs held, res2 is pushed to a Q near 1000 and does not give a usable
+   response. The fix is open: the trim search has to find f0 in the state of operation.
+
 Simulation
 ----------
 

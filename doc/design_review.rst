@@ -218,8 +218,9 @@ project's terms, with what is fixed and what is open in this tree.
      - The whole macro ran at 175 s per simulated microsecond, so the function_tt record could not run in CI.
      - serious
      - Partly fixed. KLU with trtol 15, chosen against a 0.25 ns-step reference, and a sequencer of 7 flip-flops
-       and 306 transistors in place of 8 and 380 give 106 to 116 s per microsecond. The modulator bench is in
-       ``signoff/kimbp.toml``. The CPU budget of 200 minutes is open.
+       and 306 transistors in place of 8 and 380 gave 106 to 116 s per microsecond. The chgtol of R6 raises it to
+       about 160 s, and the wakeup record is cut from 18.5 to 10.5 us. The modulator bench is in
+       ``signoff/kimbp.toml``. The 100 s target, CI's 75 minutes and the CPU budget of 200 minutes are open.
      - The study runs named in the design notes; the README's measured rate; the bench wall times and CPU time
        that ``.ci/run`` prints.
    * - R3
@@ -241,15 +242,17 @@ project's terms, with what is fixed and what is open in this tree.
    * - R6
      - Whole-macro transients stop at a clock edge on a too small timestep.
      - serious
-     - Open. The stop reproduces with seven kit flip-flops alone; a Newton iteration of the kit's PSP model turns
-       to NaN and every retry starts from it (design notes). chgtol 1e-15 carried two stopped wakeup runs
-       through, at 69% more time points, which the modulator record cannot afford in CI.
-     - wakeup and modulator benches; the stops are listed in the pending list.
+     - Fixed. At the failing edge one Newton iteration threw the quantizer's latch and flip-flop nodes to
+       hundreds of volts, where the kit's PSP model, which has no limiting, overflowed, and ngspice retried from
+       the NaN solution. The macro benches run with chgtol 3e-15, so the step control follows those nodes' charges
+       (design notes). Every wakeup run and the modulator record now run through.
+     - wakeup bench at every corner and the modulator bench, in CI.
    * - R7
      - Measurements that pass on nothing: settling time on an envelope that never left the band, a decay ratio
        without a floor on the kick, and tuning and Q with both switches of every DAC on.
      - moderate
-     - Open.
+     - Open. The last is now shown to matter: res1 sits at 8.16 MHz with the DACs held at a decision and at 8.01
+       MHz with both switches on, and the loop's noise notch near 8.18 MHz costs function_tt (49.6 dB).
      - unit tests; trim and resonator benches.
    * - R8
      - Build and plumbing: PDK_ROOT not exported by the Makefile, ``.ci/run`` checking neither vvp nor the kit,

@@ -41,7 +41,7 @@ def main():
     tone = TONE_BIN / SAMPLES / PERIOD
     stop = CLOCKS * PERIOD
     timer = Timer()
-    run(sim, "modulator", macro_deck(code, tone, -6.0, RELEASE, stop, "modulator"), minutes=105)
+    run(sim, "modulator", macro_deck(code, tone, -6.0, RELEASE, stop, "modulator"), minutes=112)
     seconds = timer.seconds()
     record = Record(sim, "modulator")
     bits = record.last_bits(SAMPLES)

@@ -30,39 +30,39 @@ figures are the worst over the five corners of the CI run of this tree (`.ci/run
 | no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI, ringdown | met |
 | psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI, psrr | missed, pending |
 | psrr_mismatch, 30 samples at tt | at least 40 dB | 23.1 dB | tt, worst sample | CI, psrr | missed, pending |
-| wakeup, release to envelope within 10% | at most 2 us | 1.32 us | ss_cold; tt, ss_hot, ff_cold and ff_hot stopped in ngspice | CI, wakeup | not measured everywhere, pending |
+| wakeup, release to envelope within 10% | at most 2 us | 1.32 us | ss_cold (tt 1.19, ss_hot 1.26, ff_cold 1.31, ff_hot 1.30 us) | CI, wakeup | met |
 | function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
 | powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | CI, powerdown | missed, pending |
 | stability_dm, phase margin | at least 45 deg | 64.2 deg | ff_cold | CI, stability | met |
 | stability_cm, phase margin | at least 45 deg | 80.5 deg | ff_hot | CI, stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt, stopped in ngspice at 10.78 us of 34.4 | CI, modulator | pending |
-| power | at most 18 mW | not measured | tt, same run | CI, modulator | pending |
+| function_tt, 1024-sample SNDR | at least 56 dB | 49.6 dB | tt, code 89, noise notch near 8.18 MHz | CI, modulator | missed, pending |
+| power | at most 18 mW | 11.9 mW | tt, same run | CI, modulator | met |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
 | in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.3 dBFS | tt | `signoff sim signoff/kimbp.toml noise --corner tt` | estimate |
 
 The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.4 dB at -3 dBFS for the rounded DAC sizes; that is
 a model of the ideal loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
 -6 dBFS within 1.4 dB (median of 24 records of 1024 clocks, worst 64.8 dB) of its 65536-sample figure of 70.6 dB
-(`tests/test_estimator.py`). The items that are not built yet (model, sequencer bench and flow, drawn res1,
-planted faults) are listed in `signoff/pending`.
+(`tests/test_estimator.py`). The transistor bitstream misses function_tt because its noise notch sits near 8.18
+MHz rather than at 8 MHz, so the lower half of the band carries shaped noise (spectrum below). res1 resonates at
+8.16 MHz with one switch of each DAC on, as in operation, and at 8.01 MHz with both on, which is the state that
+the trim search measures. The items that are not built yet (model, sequencer bench and flow, drawn res1, planted
+faults) are listed in `signoff/pending`.
 
 ![resonator responses at tt](doc/resonator_tt.png)
+
+![bitstream spectrum at tt, written by the modulator bench](doc/spectrum_tt.png)
 
 ## Simulation time
 
 The whole macro has 787 sg13_lv transistors, 306 of them in the sequencer's kit cells. Each PSP evaluation costs
-about 10.5 us and takes 90% of the run time (ngspice's own count on 1 us at tt: 98.5 s of 109 s in matrix load,
-11638 Newton iterations on 2384 time points). The macro transients run with KLU and trtol 15 at reltol 1e-3, which
-over the first 36 decisions at tt gave the same decisions as a run with 0.25 ns steps at reltol 1e-4 on 18% fewer
-time points than the first cut's settings. The measured rate is 106 s per simulated microsecond for the tt
-modulator record (10.78 us in 19 minutes of `signoff sim`), 115.5 s for an ss_cold wakeup run of `signoff sim` and
-133 s for the same run in CI, where more runs shared the cores, against 175 s for the first cut. The 1100-clock
-modulator record would therefore take about 61 minutes, but ngspice stops the whole-macro transients at clock edges
-(see `doc/design_notes.rst`), so function_tt and power are not measured yet. `.ci/run` prints each bench run's wall
-time and the CPU time of the whole run. On this tree it took 79 minutes on 8 cores and 362 CPU-minutes, with two
-other whole-macro simulations sharing the cores. Nearly all of it (4745 s) was the spec check, whose longest runs
-were the ss_cold wakeup run (44 minutes), the ss_hot one (34 minutes until ngspice stopped it) and the modulator
-run (25.5 minutes until ngspice stopped it).
+about 10.5 us and takes 90% of the run time. The macro transients run with KLU, trtol 15 and chgtol 3e-15 at reltol
+1e-3 and a 1 ns maximum step. Over the first 34 decisions at tt these settings give the same decisions as a run with
+0.25 ns steps at reltol 1e-4. chgtol 3e-15 carries the transients through the latch regenerations at which ngspice
+stopped them with the default charge tolerance (see `doc/design_notes.rst`), at about 35% more time points. With
+other runs sharing the 8 cores the rate was 166 s per simulated microsecond for the tt modulator record (95
+minutes of `signoff sim` for 1100 clocks) and 157 to 176 s for the 10.5 us wakeup runs. `.ci/run` prints each
+bench run's wall time and the CPU time of the whole run.
 
 ## Ports
 
