@@ -144,13 +144,16 @@ Whole macro
 -----------
 
 Noise notch above the band
-   The first whole-macro record at tt (1024 samples, -6 dBFS on bin 257) read 49.6 dB with chgtol 3e-15 and 55.6
-   dB with chgtol 1e-15, against 56 dB. Both bitstreams carry shaped noise at -47 to -55 dB per bin in the lower
-   half of the band, and their noise minimum lies near 8.18 MHz. Cause: res1's resonance depends on the DACs'
-   switch state. At code 89 its AC response peaks at 8.01 MHz with both switches of every DAC on, the state in
-   which the trim search measures it, and at 8.16 MHz with the DACs held at either decision, which is the state of
-   every clock in operation. With the DACs held, res2 is pushed to a Q near 1000 and does not give a usable
-   response. The fix is open: the trim search has to find f0 in the state of operation.
+   The first whole-macro records at tt (modulator bench through signoff sim, 1024 samples, -6 dBFS on bin 257,
+   schematic) read 49.6 dB with chgtol 3e-15 and 55.6 dB with chgtol 1e-15, against 56 dB. Both bitstreams carry
+   shaped noise at -47 to -55 dB per bin in the lower half of the band, and their noise minimum lies near 8.18 MHz.
+   Cause: res1's resonance depends on the DACs' switch state. At code 89 its AC response (the resonator bench's deck
+   at tt) peaks at 8.01 MHz with both switches of every DAC on, the state in which the trim search measures it, and
+   at 8.16 MHz with the DACs held at either decision, which is the state of every clock in operation. With the DACs
+   held, res2 is pushed to a Q near 1000 and does not give a usable response. At code 100 res1 reads 8.009 MHz with
+   the DACs held and 7.861 MHz with both switches on, so a trim taken in the state of operation would move the tt
+   code from 89 to about 100. The fix is open: the trim search has to find both resonators' f0 in the state of
+   operation, for example from the ringing of each resonator with its DACs switching.
 
 Simulation
 ----------
@@ -183,25 +186,24 @@ Whole macro at 175 s per simulated microsecond
 Timestep too small in the whole macro
    The whole-macro transient stopped at a clock edge with ngspice's "timestep too small", reported at vdda or at
    whichever node is first in the numbering. With KLU and trtol 15 the wakeup runs stopped at tt (1.06 us), ss_hot
-   (15.9 us), ff_cold (9.13 us) and ff_hot (3.28 us), and the tt modulator record at 10.78 us. Seven kit
-   flip-flops clocked through a kit clock gate from a source with 1 ns edges stop the same way at 0.157 us.
-   Cause: a test copy of the kit's PSP model that prints every evaluation with a terminal beyond 3 V showed the ff_hot
-   stop at 3.28182 us. In one Newton iteration at that clock edge the nodes of the quantizer's SR latch and first
-   retiming flip-flop went to several hundred volts (up to 700 V) while vdda stayed at 1.37 V. The model, which has
-   no voltage limiting, overflowed at that bias, and the next solution was NaN. Every retry at a shorter step starts
-   from it, because ngspice hands an OSDI model the last iterate and not a prediction from the accepted time
-   points, so the step shrinks to 1e-21 s. Smaller excursions (up to 49 V at the edge 31 ns earlier) recovered. The
-   regenerative latch nodes carry a few femtocoulombs, below the default charge tolerance of 1e-14 C, so the step
-   control did not shorten the step through their regeneration. A copy of the model compiled here stopped at the
-   same instant as the kit's binary. gmin, itl4, reltol 1e-4, abstol, maxord 1, trap and pivrel did not cure it.
-   Fix: the macro benches run with chgtol 3e-15. Over the 34 decisions to 2 us of the tt wakeup deck it gives the
-   same decisions as a run with 0.25 ns steps at reltol 1e-4 and chgtol 1e-15, with the four resonator outputs
-   1.4%, 1.3%, 5.0% and 5.6% rms from it, on 101 time points per clock. chgtol 1e-15 gives the same accuracy on
-   132 points. A copy without chgtol, whose quantizer logic ran from vddd and which passed this window, took 75
-   points and read 1.4%, 1.3%, 4.6% and 5.2%. With chgtol 3e-15 the wakeup decks
-   that stopped ran through at tt (2 us), ff_hot (4 us) and ff_cold (10 us). A 2 ns maximum step in place of 1 ns
-   saves 10% of the points but moves the resonator outputs 7% to 20% from the reference, so the step stays at
-   1 ns.
+   (15.9 us), ff_cold (9.13 us) and ff_hot (3.28 us), and the tt modulator record at 10.78 us. Seven kit flip-flops
+   clocked through a kit clock gate from a source with 1 ns edges stop the same way at 0.157 us. Cause: a test copy
+   of the kit's PSP model that prints every evaluation with a terminal beyond 3 V showed the ff_hot stop at 3.28182
+   us. In one Newton iteration at that clock edge the nodes of the quantizer's SR latch and first retiming flip-flop
+   went to several hundred volts (up to 700 V) while vdda stayed at 1.37 V. The model, which has no voltage
+   limiting, overflowed at that bias, and the next solution was NaN. Every retry at a shorter step starts from it,
+   because ngspice hands an OSDI model the last iterate and not a prediction from the accepted time points, so the
+   step shrinks to 1e-21 s. Smaller excursions (up to 49 V at the edge 31 ns earlier) recovered. The regenerative
+   latch nodes carry a few femtocoulombs, below the default charge tolerance of 1e-14 C, so the step control did not
+   shorten the step through their regeneration. A copy of the model compiled here stopped at the same instant as the
+   kit's binary. gmin, itl4, reltol 1e-4, abstol, maxord 1, trap and pivrel did not cure it. Fix: the macro benches
+   run with chgtol 3e-15. Over the 34 decisions to 2 us of the tt wakeup deck it gives the same decisions as a run
+   with 0.25 ns steps at reltol 1e-4 and chgtol 1e-15, with the four resonator outputs 1.4%, 1.3%, 5.0% and 5.6% rms
+   from it, on 101 time points per clock. chgtol 1e-15 gives the same accuracy on 132 points. A copy without chgtol,
+   whose quantizer logic ran from vddd and which passed this window, took 75 points and read 1.4%, 1.3%, 4.6% and
+   5.2%. With chgtol 3e-15 the wakeup decks that stopped ran through at tt (2 us), ff_hot (4 us) and ff_cold (10
+   us). A 2 ns maximum step in place of 1 ns saves 10% of the points but moves the resonator outputs 7% to 20% from
+   the reference, so the step stays at 1 ns.
 
 Wakeup record shortened
    The wakeup bench ran 18.5 us and took its settled envelope over the last 8 us, which cost about 40 minutes a
