@@ -62,7 +62,10 @@ about 10.5 us and takes 90% of the run time. The macro transients run with KLU, 
 stopped them with the default charge tolerance (see `doc/design_notes.rst`), at about 35% more time points. With
 other runs sharing the 8 cores the rate was 166 s per simulated microsecond for the tt modulator record (95
 minutes of `signoff sim` for 1100 clocks) and 157 to 176 s for the 10.5 us wakeup runs. `.ci/run` prints each
-bench run's wall time and the CPU time of the whole run.
+bench run's wall time and the CPU time of the whole run. On commit 3fd072a it took 123 minutes on 8 cores and 483
+CPU-minutes, beyond CI's 120-minute limit. The modulator record (91 minutes) starts only about 35 minutes into
+the spec check, after the 30 psrr samples (5 to 6 minutes each) and with the five wakeup runs (29 to 32 minutes),
+so shortening the whole run comes next.
 
 ## Ports
 
