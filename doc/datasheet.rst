@@ -75,9 +75,10 @@ bench of the CI run; the plot is written by ``python3 -m kimbp.plots``).
 
 .. image:: resonator_tt.png
 
-The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, modulator
-bench, written by the bench). Its SNDR is 49.6 dB against the 56 dB of the specification, because the noise notch
-sits near 8.18 MHz. res1 resonates at 8.16 MHz with one switch of each DAC on, as in operation, and at 8.01 MHz
+The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, plot
+written by the modulator bench in a ``signoff sim`` run that gave the same figures as CI). Its SNDR is 49.6 dB
+against the 56 dB of the specification, because the noise notch sits near 8.18 MHz. In the resonator bench's AC
+deck at tt (schematic) res1 resonates at 8.16 MHz with one switch of each DAC on, as in operation, and at 8.01 MHz
 with both switches on, the state in which the trim search measures it. The macro draws 11.9 mW from both supplies
 while converting (same run).
 

@@ -44,9 +44,10 @@ The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.4 dB at -3 dBFS 
 a model of the ideal loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
 -6 dBFS within 1.4 dB (median of 24 records of 1024 clocks, worst 64.8 dB) of its 65536-sample figure of 70.6 dB
 (`tests/test_estimator.py`). The transistor bitstream misses function_tt because its noise notch sits near 8.18
-MHz rather than at 8 MHz, so the lower half of the band carries shaped noise (spectrum below). res1 resonates at
-8.16 MHz with one switch of each DAC on, as in operation, and at 8.01 MHz with both on, which is the state that
-the trim search measures. The items that are not built yet (model, sequencer bench and flow, drawn res1, planted
+MHz rather than at 8 MHz, so the lower half of the band carries shaped noise (spectrum below, from `signoff sim`
+of the modulator bench, schematic, the same 49.6 dB as CI). In the resonator bench's AC deck at tt (schematic) res1
+resonates at 8.16 MHz with one switch of each DAC on, as in operation, and at 8.01 MHz with both on, which is the
+state that the trim search measures. The items that are not built yet (model, sequencer bench and flow, drawn res1, planted
 faults) are listed in `signoff/pending`.
 
 ![resonator responses at tt](doc/resonator_tt.png)
