@@ -70,22 +70,19 @@ Characterisation
 ----------------
 
 The figures against the specification, with the run that made each, are in the Results table of the README. The
-resonators' responses at tt, at the code that the trim search chose, are below (schematic, from the resonator
-bench of the CI run; the plot is written by ``python3 -m kimbp.plots``).
+resonators' responses at tt, at the code that the trim search chose, with both switches of every DAC off, are below
+(schematic, from ``signoff sim`` of the resonator bench; the plot is written by ``python3 -m kimbp.plots``).
 
 .. image:: resonator_tt.png
 
 The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, plot
-written by the modulator bench in a ``signoff sim`` run that gave the same figures as CI). Its SNDR is 49.6 dB
-against the 56 dB of the specification, because the noise notch sits near 8.18 MHz. In the resonator bench's AC
-deck at tt (schematic) res1 resonates at 8.16 MHz with one switch of each DAC on, as in operation, and at 8.01 MHz
-with both switches on, the state in which the trim search measures it. The macro draws 11.9 mW from both supplies
-while converting (same run).
+written by the modulator bench in a ``signoff sim`` run). Its SNDR is 59.4 dB against the 56 dB of the
+specification, and the macro draws 11.9 mW from both supplies while converting (same run).
 
 .. image:: spectrum_tt.png
 
-Each corner needs its own code: 5 at ss_hot, 14 at ss_cold, 89 at tt, 187 at ff_hot and 202 at ff_cold, each
-placing both resonators within 0.19% of 8 MHz.
+Each corner needs its own code: 9 at ss_hot, 19 at ss_cold, 100 at tt, 203 at ff_hot and 217 at ff_cold, each
+placing both resonators within 0.19% of 8 MHz (trim bench).
 
 Limitations
 -----------

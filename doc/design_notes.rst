@@ -38,6 +38,17 @@ Short records of the ideal loop read 15 to 35 dB low
    worst 61.6 dB. ``sndr_fft`` now scales the noise for the band bins that the tone takes, which reads the ideal
    loop's peak SQNR at -3 dBFS as 70.4 dB instead of 70.7 dB.
 
+Resonators pumped by alternating decisions
+   The trim bench checks each resonator's f0 against its ring with the DACs' decisions alternating every clock,
+   where one switch of each DAC conducts as in every clock of operation. Alternating decisions switch the DACs at
+   16 MHz, twice f0, and pump the resonators. In a study run at tt, code 100, moving the kick 7.8 and 15.6 ns later
+   moved res2's fitted f0 from 8.001 to 8.025 and 8.051 MHz and its Q from -77 to -81 and -87, and moving it 15.6 ns
+   moved res1's Q from 80 to 128 with its f0 within 0.01%. res2's ring grows in that state (negative Q in the trim
+   bench at every corner), while its AC response with both switches off gives a Q of 37 to 111. The running loop's
+   decisions are neither alternating nor held, so which of the two it sees is not known. The ring therefore serves
+   only as a check on f0, and Q and the ring-down are taken with both switches off. Open: the resonators' loss in
+   the running loop.
+
 Op-amp
 ------
 
@@ -147,13 +158,14 @@ Noise notch above the band
    The first whole-macro records at tt (modulator bench through signoff sim, 1024 samples, -6 dBFS on bin 257,
    schematic) read 49.6 dB with chgtol 3e-15 and 55.6 dB with chgtol 1e-15, against 56 dB. Both bitstreams carry
    shaped noise at -47 to -55 dB per bin in the lower half of the band, and their noise minimum lies near 8.18 MHz.
-   Cause: res1's resonance depends on the DACs' switch state. At code 89 its AC response (the resonator bench's deck
-   at tt) peaks at 8.01 MHz with both switches of every DAC on, the state in which the trim search measures it, and
-   at 8.16 MHz with the DACs held at either decision, which is the state of every clock in operation. With the DACs
-   held, res2 is pushed to a Q near 1000 and does not give a usable response. At code 100 res1 reads 8.009 MHz with
-   the DACs held and 7.861 MHz with both switches on, so a trim taken in the state of operation would move the tt
-   code from 89 to about 100. The fix is open: the trim search has to find both resonators' f0 in the state of
-   operation, for example from the ringing of each resonator with its DACs switching.
+   Cause: the trim search measured the resonators with both switches of every DAC on, which joins each DAC's
+   outputs, and so the virtual grounds, through the two switch channels. No clock of the running loop does that.
+   At code 89 res1's AC response (the resonator bench's deck at tt) peaks at 8.01 MHz with both switches on and at
+   8.16 to 8.17 MHz with the DACs held at a decision or in a ring with alternating decisions. Fix: the loop-filter
+   benches hold both switches of every DAC off, where each DAC's outputs see only its cascodes, as the idle output
+   does in operation. The trim bench checks that state against each resonator's ring with alternating decisions at
+   every corner's code. The tt code moved from 89 to 100, and the modulator record read 59.4 dB (modulator bench
+   through signoff sim, schematic) with its noise minimum in the band.
 
 Simulation
 ----------
@@ -161,8 +173,15 @@ Simulation
 No operating point for the loop filter
    Newton, gmin stepping and source stepping all fail on the loop filter at every corner, and ngspice's own
    transient fallback runs 10 us, which took 2 minutes a run. Fix: every loop-filter analysis starts from a
-   0.6 us transient operating point with the DACs held with both switches on, so that the resonators rest at
-   zero; a DAC held at one decision gets 2 us.
+   transient operating point with both switches of every DAC off, so that the resonators rest at zero; a DAC held
+   at one decision gets 2 us.
+
+AC figures taken on the power-up ring
+   The transient operating point was 0.6 us long, and the resonators still rang from the power-up at its end, so
+   each AC analysis linearised them at a point of that ring. At tt, code 89, with both switches of every DAC on,
+   f0 read 0.01% and Q 1.8% below the values on which 2.4 us and 4.8 us agree within 1e-5, and the shorter the
+   transient the lower (0.15 us: Q of res1 69.6 against 77.7). Fix: 2.4 us. It costs about 1 s a run, because most
+   of the Newton iterations go into the first 0.3 us of the power-up.
 
 Ring-down of res2 read as growth
    The first ring-down bench kicked only the modulator input and read res2's output. res1, ringing at res2's
@@ -209,4 +228,7 @@ Wakeup record shortened
    The wakeup bench ran 18.5 us and took its settled envelope over the last 8 us, which cost about 40 minutes a
    corner at chgtol 3e-15. On the ss_hot run of 16.5 us the wake-up read 1.2625 us with the settled value over the
    last 8 us and the same 1.2625 us when the record was cut at 10.5 us with the settled value over its last 5 us
-   (settled envelope 0.1031 and 0.1032 V). The bench now stops at 10.5 us with a 5 us settled span.
+   (settled envelope 0.1031 and 0.1032 V). The five 10.5 us records of the CI run of commit 3fd072a, cut at 6.5 us
+   with the settled value over the last 2.5 us, read within 0.01 us of their full length at every corner (ss_cold
+   1.3218 us both ways, ff_hot 1.2999 against 1.3062 us). The bench now stops at 6.5 us with a 2.5 us settled span,
+   which saves about 11 minutes a corner.

@@ -155,8 +155,9 @@ within 0.46 V).
        channels, which never happens in operation; f0 may read 0.6 to 3.3% low and the trimmed resonators then
        run high, worth about 2 dB of SNDR at ff_cold.
      - serious
-     - Run the AC benches from a state with one decision, in both decisions. Not done yet.
-     - Not covered: to be checked once at ff_cold against one decision.
+     - Fixed by R7: the AC benches hold both switches off. At tt res1 read 8.01 MHz with both on and 8.17 MHz in
+       operation at code 89, and the code moved from 89 to 100.
+     - Trim bench at every corner, with the ring check; modulator bench at tt.
    * - DR18
      - Measured Q at the trimmed code spans 43.5 to 150, a loss-angle spread of 0.016 rad against a window of
        0.011 rad for Q of 65 to 250, so no Rz meets the plan's Q target.
@@ -219,8 +220,10 @@ project's terms, with what is fixed and what is open in this tree.
      - serious
      - Partly fixed. KLU with trtol 15, chosen against a 0.25 ns-step reference, and a sequencer of 7 flip-flops
        and 306 transistors in place of 8 and 380 gave 106 to 116 s per microsecond. The chgtol of R6 raises it to
-       about 160 s, and the wakeup record is cut from 18.5 to 10.5 us. The modulator bench is in
-       ``signoff/kimbp.toml``. The 100 s target, CI's 75 minutes and the CPU budget of 200 minutes are open.
+       about 160 s. The modulator bench is in ``signoff/kimbp.toml``, and function_tt and power are met there. The
+       trim search takes one AC sweep per code, since every AC analysis repeats the transient operating point, and
+       the wakeup record is cut to 6.5 us, so the modulator record starts earlier in CI. The 100 s target, CI's 75
+       minutes and the CPU budget of 200 minutes are open.
      - The study runs named in the design notes; the README's measured rate; the bench wall times and CPU time
        that ``.ci/run`` prints.
    * - R3
@@ -251,9 +254,13 @@ project's terms, with what is fixed and what is open in this tree.
      - Measurements that pass on nothing: settling time on an envelope that never left the band, a decay ratio
        without a floor on the kick, and tuning and Q with both switches of every DAC on.
      - moderate
-     - Open. The last is now shown to matter: res1 sits at 8.16 MHz with the DACs held at a decision and at 8.01
-       MHz with both switches on, and the loop's noise notch near 8.18 MHz costs function_tt (49.6 dB).
-     - unit tests; trim and resonator benches.
+     - Partly fixed. ``settling_time`` fails on an envelope that never left the band, and ``decay_ratio`` on a
+       first amplitude below 5 mV per side as well as above 0.1 V. The trim, resonator, ring-down and stability
+       benches hold both switches of every DAC off, where each DAC's outputs see only its cascodes, as the idle
+       output does in operation. There f0 agrees with each resonator's ring with alternating decisions within 0.04%
+       (res1) and 0.1% (res2) at every corner's code, where both switches on read 1 to 2% low. The rings pump the
+       resonators at twice f0 and show res2 growing, so Q in the running loop is open (design notes).
+     - ``tests/test_measure.py``; the trim bench's ring figures at every corner; the modulator bench.
    * - R8
      - Build and plumbing: PDK_ROOT not exported by the Makefile, ``.ci/run`` checking neither vvp nor the kit,
        the probe cell inheriting the wakeup bench, resonator lengths typed twice, modulator attempts unrecorded.

@@ -50,11 +50,9 @@ def falling_edge(time, value, threshold):
 def settling_time(centre, amplitude, start, settled_span, tolerance=0.1):
     """Time from start until the envelope last leaves the band of tolerance about its settled value.
 
-    The first centre lies half a window into the record, so an envelope already in the band there settled no
-    later than that centre, which is then the time given.
-
     The settled value is the mean envelope over the last settled_span seconds of the record. An envelope still
-    outside the band at its end has not settled, which is an error rather than a time.
+    outside the band at its end has not settled, and one that never left it had no release in the record to
+    settle from. Both are errors rather than times.
     """
     centre, amplitude = np.asarray(centre, float), np.asarray(amplitude, float)
     if centre.size < 4 or centre.size != amplitude.size:
@@ -69,17 +67,18 @@ def settling_time(centre, amplitude, start, settled_span, tolerance=0.1):
     if outside[-1]:
         raise MeasurementError("envelope has not settled by the end of the record")
     if not outside.any():
-        return float(max(centre[0] - start, 0.0)), settled
+        raise MeasurementError("envelope never left the band, so the record shows no wake-up")
     last = np.flatnonzero(outside)[-1]
     return float(centre[last + 1] - start), settled
 
 
-def decay_ratio(time, value, kick_end, window=1e-6, gap=3e-6, clip=0.1):
+def decay_ratio(time, value, kick_end, window=1e-6, gap=3e-6, clip=0.1, floor=0.005):
     """Amplitude of the free ring-down a gap after the kick over the amplitude just after it.
 
     Each amplitude is the peak of a sine with the window's RMS, so the resonator's own frequency need not be
     known. A first amplitude above clip (volts, per side) means the resonator was already at its limit, where
-    clipping in oscillation would read as a steady ratio, so it is an error.
+    clipping in oscillation would read as a steady ratio, and one below floor means the kick did not ring it,
+    where the ratio would read the bench's residue; both are errors.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.size != value.size or time.size < 4 or not np.all(np.isfinite(value)):
@@ -93,6 +92,6 @@ def decay_ratio(time, value, kick_end, window=1e-6, gap=3e-6, clip=0.1):
         levels.append(np.sqrt(2) * np.std(inside))
     if levels[0] > clip:
         raise MeasurementError(f"first amplitude {levels[0]:.3f} V exceeds {clip} V")
-    if levels[0] <= 0:
-        raise MeasurementError("no ring-down after the kick")
+    if levels[0] < floor:
+        raise MeasurementError(f"first amplitude {levels[0]:.4f} V is below the kick's floor of {floor} V")
     return float(levels[1] / levels[0])

@@ -3,31 +3,54 @@
 from kimbp import trim
 from kimbp.bench import TUNE, bias_block, supplies, tune_sources
 from kimbp.envelope import decay_ratio
-from kimbp.response import fit_resonance, gain_at
+from kimbp.response import fit_resonance, fit_ring, gain_at
 
 MID_CODE = 0x80
+PERIOD = 1 / 32e6
+FIT_SPAN = 0.05
 
-# Newton fails on the loop filter's operating point at every corner and ngspice's own fallback runs 10 us of
-# transient, so go straight to a short transient operating point.
-OPERATING_POINT = "optran 0 0 0 10n 0.6u 0"
+# Newton fails on the loop filter's operating point at every corner, so take it from a transient. The resonators
+# ring from the power-up, and an ac analysis on that ring moves f0 and Q: at tt, code 89, both switches on, 0.6 us
+# left f0 0.01% and Q 1.8% off the values on which 2.4 us and 4.8 us agree within 1e-5.
+OPERATING_POINT = "optran 0 0 0 10n 2.4u 0"
 
-# A DAC held at one decision pushes each resonator off zero, and the ring from that step decays over Q/(pi f0),
-# so the supply benches let it settle longer.
+# A DAC held at one decision pushes each resonator off zero and drives res2 to its rails, so the supply benches
+# take a longer transient, whose end still rings (design review, DR19).
 SETTLED_OPERATING_POINT = "optran 0 0 0 10n 2u 0"
 
 
-def loop_filter(code, decision=None, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0):
+def alternating(stop, edge=100e-12):
+    """d and db for decisions that alternate every clock, both high at the start.
+
+    The first decision lasts half a clock, so that the DAC's charge swings evenly about zero and leaves the
+    resonators at rest, where a whole first clock would kick them."""
+    points = {"d": [(0.0, 1)], "db": [(0.0, 1), (edge, 0)]}
+    moment, high = PERIOD / 2, "d"
+    while moment < stop:
+        low = "db" if high == "d" else "d"
+        points[high] += [(moment, 1), (moment + edge, 0)]
+        points[low] += [(moment, 0), (moment + edge, 1)]
+        moment, high = moment + PERIOD, low
+    return {name: "pwl(" + " ".join(f"{time:.5e} {'{vdd}' if level else '0'}" for time, level in line) + ")"
+            for name, line in points.items()}
+
+
+def loop_filter(code, decision=None, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None):
     """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the quantizer's
     preamp as the load on the summing node, bias and pdnet from bench levels. The DACs are held at one decision,
-    or with no decision given, with both switches on, which is the mean of the two and rests the resonators at
-    zero as the running loop does on average."""
-    level = "0" if decision == 0 else "{vdd}"
-    other = "0" if decision == 1 else "{vdd}"
+    or with no decision given, with both switches off, where the resonators rest at zero and each DAC's outputs see
+    only its cascodes, as the idle output does in operation. Both switches on would join the virtual grounds
+    through the two channels, which no clock of the running loop does, and read each f0 1 to 2% low. decisions
+    gives d and db as sources in place of either."""
+    level = "{vdd}" if decision == 1 else "0"
+    other = "{vdd}" if decision == 0 else "0"
+    decisions = decisions or {"d": level, "db": other}
     return "\n".join([
         supplies(ac_supply=ac_supply), bias_block(), tune_sources(code),
         f"vinp inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
         f"vinn inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
-        f"vd d_source 0 {level}", "rd d_source d 50", f"vdb db_source 0 {other}", "rdb db_source db 50",
+        f"vd d_source 0 {decisions['d']}", "rd d_source d 50",
+        f"vdb db_source 0 {decisions['db']}", "rdb db_source db 50",
         f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
         "xload sump sumn prep pren nbias pd_analog vdda 0 preamp",
     ])
@@ -37,24 +60,13 @@ DIFFERENCE = {name: f"(v(xloop.{name}p)-v(xloop.{name}n))" for name in ("o1", "o
 
 
 def resonator_responses(sim, code, tag="ac"):
-    """res1 from the input to its second output, and res2 from res1's output to its own, with f0 and Q of each."""
+    """res1 from the input to its second output, and res2 from res1's output to its own, with f0 and Q of each.
+
+    One sweep serves both the peak and the fit, because each ac analysis repeats the transient operating point."""
     body = loop_filter(code) + f"""
 .control
 {OPERATING_POINT}
-ac lin 161 4meg 12meg
-let magnitude = mag({DIFFERENCE['o2']})
-let peak = vecmax(magnitude)
-let index = 0
-let found = 0
-while index < length(magnitude)
-  if magnitude[index] = peak
-    let found = index
-  end
-  let index = index + 1
-end
-let low = frequency[found] * 0.95
-let high = frequency[found] * 1.05
-ac lin 201 $&low $&high
+ac lin 321 4meg 12meg
 let first = {DIFFERENCE['o2']}/(v(inp)-v(inn))
 let second = {DIFFERENCE['o4']}/{DIFFERENCE['o2']}
 wrdata {tag}.dat real(first) imag(first) real(second) imag(second)
@@ -64,8 +76,45 @@ wrdata {tag}.dat real(first) imag(first) real(second) imag(second)
     data = sim.table(f"{tag}.dat", 4)
     frequency = data[:, 0]
     responses = [data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]]
-    fits = [fit_resonance(frequency, response) for response in responses]
+    fits = [fit_resonance(frequency, response, FIT_SPAN) for response in responses]
     return frequency, responses, fits
+
+
+def ring_in_operation(sim, code, resonator, tag):
+    """A resonator's f0 and Q from its free ring with the DACs' decisions alternating every clock, so that one
+    switch of each DAC conducts as in every clock of the running loop. res1 is kicked through the input, res2 on
+    its own through 12 kOhm into its first virtual grounds with res1 at rest, because res1 ringing near res2's f0
+    would drive it.
+
+    Alternating decisions switch the DACs at 16 MHz, twice f0, which pumps the resonators: at tt, code 100, moving
+    the kick by an eighth and a quarter of the 16 MHz period moved res2's fitted f0 by 0.3% and 0.6% and its Q from
+    -77 to -87, and the quarter moved res1's Q from 80 to 128 with its f0 within 0.01%. The ring is a check on the
+    ac figures, not a figure of its own."""
+    kick = "pulse(0 {} 50n 1n 1n 28n 1)"
+    kick_end, stop = 80e-9, 0.9e-6
+    if resonator == "res1":
+        body = loop_filter(code, inputs=(kick.format(0.1), kick.format(-0.1)), decisions=alternating(stop))
+        output = "o2"
+    else:
+        body = loop_filter(code, inputs=("dc 0", "dc 0"), decisions=alternating(stop)) + "\n" + "\n".join([
+            f"vkickp kickp_source vcm {kick.format(0.4)}", "rkickp kickp_source xloop.vg3p 12k",
+            f"vkickn kickn_source vcm {kick.format(-0.4)}", "rkickn kickn_source xloop.vg3n 12k"])
+        output = "o4"
+    sim.run(tag, body + f"""
+.control
+{OPERATING_POINT}
+save xloop.{output}p xloop.{output}n
+tran 0.5n {stop:.3e}
+wrdata {tag}.dat {DIFFERENCE[output]}
+.endc
+""")
+    data = sim.table(f"{tag}.dat", 1)
+    return fit_ring(data[:, 0], data[:, 1], kick_end + 30e-9)
+
+
+def in_operation(sim, code, tag):
+    """(f0, Q) of each resonator from its ring with alternating decisions."""
+    return [ring_in_operation(sim, code, resonator, f"{tag}_{resonator}") for resonator in ("res1", "res2")]
 
 
 def trimmed_code(sim):

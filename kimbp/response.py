@@ -1,4 +1,7 @@
+import math
+
 import numpy as np
+from scipy.optimize import least_squares
 
 from kimbp.spectrum import MeasurementError
 
@@ -58,3 +61,54 @@ def rejection_db(states):
     if not pairs or any(len(pair) != 2 or not all(np.isfinite(pair)) or min(pair) <= 0 for pair in pairs):
         raise MeasurementError(f"gains must be positive and finite pairs, got {states}")
     return min(20 * np.log10(signal / supply) for signal, supply in pairs)
+
+
+def fit_ring(time, value, start, band=(4e6, 12e6), tones=(16e6, 48e6, 80e6), step=0.25e-9):
+    """f0 and Q of a free ring from start to the record's end, fitted as
+
+        A exp(-pi f0 t / Q) cos(2 pi f0 t + phase) + offset + the given tones at any amplitude and phase
+
+    The tones carry the DAC's square wave when its decisions alternate. For each trial f0 and decay the model is
+    linear in its amplitudes, so only those two are searched, from the spectrum's peak in band. Q comes out
+    negative for a ring that grows.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("need matching finite time and value records")
+    if time.size < 4 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise through at least four points")
+    grid = np.arange(start, time[-1], step)
+    if grid.size < 64:
+        raise MeasurementError("the ring holds too few points")
+    even = np.interp(grid, time, value)
+    since = grid - start
+    fixed = [np.ones_like(grid)] + [part(2 * np.pi * tone * grid) for tone in tones for part in (np.cos, np.sin)]
+
+    def basis(parameters):
+        frequency, decay = parameters
+        fade = np.exp(-decay * since)
+        turn = 2 * np.pi * frequency * since
+        return np.column_stack([fade * np.cos(turn), fade * np.sin(turn)] + fixed)
+
+    def residual(parameters):
+        matrix = basis(parameters)
+        return matrix @ np.linalg.lstsq(matrix, even, rcond=None)[0] - even
+
+    padded = 8 * grid.size
+    spectrum = np.abs(np.fft.rfft((even - even.mean()) * np.hanning(grid.size), padded))
+    frequency = np.fft.rfftfreq(padded, step)
+    inside = (frequency > band[0]) & (frequency < band[1])
+    if not inside.any():
+        raise MeasurementError("the band holds no frequency of the record")
+    guess = frequency[inside][np.argmax(spectrum[inside])]
+    if time[-1] - start < 5 / guess:
+        raise MeasurementError("record ends before five periods of the ring")
+    fit = least_squares(residual, [guess, 0.0], x_scale=[1e4, 1e5])
+    f0, decay = fit.x
+    amplitude = float(np.hypot(*np.linalg.lstsq(basis(fit.x), even, rcond=None)[0][:2]))
+    left = float(np.sqrt(np.mean(fit.fun ** 2)))
+    if not band[0] < f0 < band[1]:
+        raise MeasurementError(f"fitted ring at {f0:.4g} Hz is outside the band")
+    if amplitude <= 0 or left > 0.1 * amplitude:
+        raise MeasurementError(f"no clean ring: {left:.3g} left over a ring of {amplitude:.3g}")
+    return float(f0), float(np.pi * f0 / decay) if decay != 0 else math.inf

@@ -173,11 +173,11 @@ def test_settling_rejects_unsettled_and_short_records():
         envelope.envelope(time[:100], value[:100], 8e6, 2e-6)
 
 
-def test_settling_starts_at_the_first_centre_when_already_settled():
+def test_settling_refuses_an_envelope_that_never_left_the_band():
     time, value = stepped_tone(-1e-6, 0.01e-6)
     centre, amplitude = envelope.envelope(time, value, 8e6, 2e-6)
-    settle, _ = envelope.settling_time(centre, amplitude, 0.5e-6, 8e-6)
-    assert settle == pytest.approx(0.5e-6, abs=0.01e-6)
+    with pytest.raises(MeasurementError):
+        envelope.settling_time(centre, amplitude, 0.5e-6, 8e-6)
 
 
 def test_falling_edge_is_not_the_rising_one():
@@ -198,6 +198,8 @@ def test_decay_ratio_of_a_known_decay_growth_and_clip():
     clipped = np.clip(10 * np.sin(2 * np.pi * 8e6 * time), -0.25, 0.25)
     with pytest.raises(MeasurementError):
         envelope.decay_ratio(time, clipped, 0.5e-6)
+    with pytest.raises(MeasurementError):
+        envelope.decay_ratio(time, decaying / 20, 0.5e-6)
     with pytest.raises(MeasurementError):
         envelope.decay_ratio(time[:100], decaying[:100], 0.5e-6)
 
@@ -238,3 +240,30 @@ def test_trim_refuses_a_bank_that_runs_the_wrong_way_or_fails():
 def test_worst_error_takes_the_larger_in_either_order():
     assert trim.worst_error_pct([8.08e6, 7.96e6]) == pytest.approx(1.0)
     assert trim.worst_error_pct([7.96e6, 8.08e6]) == pytest.approx(1.0)
+
+
+def ring(f0, q, start=0.1e-6, stop=1.0e-6, ripple=0.03, step=0.2e-9):
+    time = np.arange(0, stop, step)
+    since = np.clip(time - start, 0, None)
+    value = 0.1 * np.exp(-np.pi * f0 * since / q) * np.sin(2 * np.pi * f0 * since + 0.3) * (time >= start)
+    return time, value + ripple * np.sign(np.sin(2 * np.pi * 16e6 * time + 0.2)) + 0.004
+
+
+@pytest.mark.parametrize("f0,q", [(8.0e6, 60.0), (7.7e6, 110.0), (8.3e6, -90.0)])
+def test_ring_fit_recovers_f0_and_q_under_the_dac_square_wave(f0, q):
+    time, value = ring(f0, q)
+    fitted_f0, fitted_q = response.fit_ring(time, value, 0.12e-6)
+    assert fitted_f0 == pytest.approx(f0, rel=2e-4)
+    assert fitted_q == pytest.approx(q, rel=0.03)
+
+
+def test_ring_fit_rejects_garbled_short_and_silent_records():
+    time, value = ring(8e6, 60)
+    with pytest.raises(MeasurementError):
+        response.fit_ring(time, np.where(time > 0.5e-6, np.nan, value), 0.12e-6)
+    with pytest.raises(MeasurementError):
+        response.fit_ring(time[::-1], value, 0.12e-6)
+    with pytest.raises(MeasurementError):
+        response.fit_ring(time, value, 0.95e-6)
+    with pytest.raises(MeasurementError):
+        response.fit_ring(time, 0.004 + 0.02 * np.random.default_rng(5).standard_normal(time.size), 0.12e-6)

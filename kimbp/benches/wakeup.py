@@ -4,9 +4,9 @@ from kimbp.loop_benches import trimmed_code
 from kimbp.macro_benches import Record, Timer, macro_deck, run
 
 RELEASE = 0.5e-6
-STOP = 10.5e-6
+STOP = 6.5e-6
 WINDOW = 2e-6
-SETTLED = 5e-6
+SETTLED = 2.5e-6
 
 
 def main():

@@ -20,35 +20,38 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
 estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
-figures are the worst over the five corners of the CI run of this tree (`.ci/run` on a clean clone, which runs
-`signoff run signoff/kimbp.toml`).
+figures are the worst over the five corners of `signoff sim signoff/kimbp.toml BENCH` runs of this tree, one per
+bench, which run the same decks as `signoff run` in CI.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| tuning, f0 error at the corner's code | at most 1% | 0.19% | ss_hot, code 5 | CI, trim | met |
-| q, lower of the two resonators, mid and trimmed code | at least 40 | 39.7 | ss_cold, res2 at mid code | CI, resonator | missed, pending |
-| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.726 | ff_hot, mid code | CI, ringdown | met |
-| psrr at 8 MHz, referred to the input | at least 40 dB | 24.6 dB | tt | CI, psrr | missed, pending |
-| psrr_mismatch, 30 samples at tt | at least 40 dB | 23.1 dB | tt, worst sample | CI, psrr | missed, pending |
-| wakeup, release to envelope within 10% | at most 2 us | 1.32 us | ss_cold (tt 1.19, ss_hot 1.26, ff_cold 1.31, ff_hot 1.30 us) | CI, wakeup | met |
+| tuning, f0 error at the corner's code | at most 1% | 0.19% | ss_cold, code 19 | trim | met |
+| q, lower of the two resonators, mid and trimmed code | at least 40 | 36.8 | ss_cold, res2 at mid code | resonator | missed, pending |
+| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.483 | ff_hot, mid code | ringdown | met |
+| psrr at 8 MHz, referred to the input | at least 40 dB | 25.8 dB | ss_hot | psrr | missed, pending |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | 25.6 dB | tt, worst sample | psrr | missed, pending |
+| wakeup, release to envelope within 10% | at most 2 us | 1.30 us | ss_cold (tt 1.21, ss_hot 1.23, ff_cold 1.30, ff_hot 1.20 us) | wakeup | met |
 | function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
-| powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | CI, powerdown | missed, pending |
-| stability_dm, phase margin | at least 45 deg | 64.2 deg | ff_cold | CI, stability | met |
-| stability_cm, phase margin | at least 45 deg | 80.5 deg | ff_hot | CI, stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | 49.6 dB | tt, code 89, noise notch near 8.18 MHz | CI, modulator | missed, pending |
-| power | at most 18 mW | 11.9 mW | tt, same run | CI, modulator | met |
+| powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | powerdown (CI of commit 3fd072a, deck unchanged) | missed, pending |
+| stability_dm, phase margin | at least 45 deg | 62.5 deg | ff_cold | stability | met |
+| stability_cm, phase margin | at least 45 deg | 80.3 deg | ss_hot | stability | met |
+| function_tt, 1024-sample SNDR | at least 56 dB | 59.4 dB | tt, code 100 | modulator | met |
+| power | at most 18 mW | 11.9 mW | tt, same run | modulator | met |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
 | in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.3 dBFS | tt | `signoff sim signoff/kimbp.toml noise --corner tt` | estimate |
 
 The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.4 dB at -3 dBFS for the rounded DAC sizes; that is
 a model of the ideal loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
 -6 dBFS within 1.4 dB (median of 24 records of 1024 clocks, worst 64.8 dB) of its 65536-sample figure of 70.6 dB
-(`tests/test_estimator.py`). The transistor bitstream misses function_tt because its noise notch sits near 8.18
-MHz rather than at 8 MHz, so the lower half of the band carries shaped noise (spectrum below, from `signoff sim`
-of the modulator bench, schematic, the same 49.6 dB as CI). In the resonator bench's AC deck at tt (schematic) res1
-resonates at 8.16 MHz with one switch of each DAC on, as in operation, and at 8.01 MHz with both on, which is the
-state that the trim search measures. The items that are not built yet (model, sequencer bench and flow, drawn res1, planted
-faults) are listed in `signoff/pending`.
+(`tests/test_estimator.py`).
+
+The loop-filter benches (trim, resonator, ringdown, stability) hold both switches of every DAC off. Both on would
+join each DAC's outputs through its switch channels, which no clock of the running loop does, and read f0 1 to 2%
+low; that put the tt code at 89 and the loop's noise notch near 8.18 MHz. The trim bench checks f0 against each
+resonator's ring with the DACs' decisions alternating every clock: they agree within 0.04% for res1 and 0.1% for
+res2 at every corner's code. Alternating decisions pump the resonators at twice f0, and res2's ring grows there
+(Q of -45 to -122), so its loss in the running loop is still open (see `doc/design_notes.rst`). The items that are
+not built yet (model, sequencer bench and flow, drawn res1, planted faults) are listed in `signoff/pending`.
 
 ![resonator responses at tt](doc/resonator_tt.png)
 
@@ -61,12 +64,12 @@ about 10.5 us and takes 90% of the run time. The macro transients run with KLU, 
 1e-3 and a 1 ns maximum step. Over the first 34 decisions at tt these settings give the same decisions as a run with
 0.25 ns steps at reltol 1e-4. chgtol 3e-15 carries the transients through the latch regenerations at which ngspice
 stopped them with the default charge tolerance (see `doc/design_notes.rst`), at about 35% more time points. With
-other runs sharing the 8 cores the rate was 166 s per simulated microsecond for the tt modulator record (95
-minutes of `signoff sim` for 1100 clocks) and 157 to 176 s for the 10.5 us wakeup runs. `.ci/run` prints each
-bench run's wall time and the CPU time of the whole run. On commit 3fd072a it took 123 minutes on 8 cores and 483
-CPU-minutes, beyond CI's 120-minute limit. The modulator record (91 minutes) starts only about 35 minutes into
-the spec check, after the 30 psrr samples (5 to 6 minutes each) and with the five wakeup runs (29 to 32 minutes),
-so shortening the whole run comes next.
+other runs sharing the 8 cores the rate was 159 s per simulated microsecond for the tt modulator record (91
+minutes of `signoff sim` for 1100 clocks) and 172 to 195 s for the 6.5 us wakeup runs. `.ci/run` prints each bench
+run's wall time and the CPU time of the whole run. The CI run of commit 3fd072a took 123 minutes on 8 cores and
+483 CPU-minutes, beyond CI's 120-minute limit, because the modulator record (91 minutes) started about 32 minutes
+into the spec check, after the 30 psrr samples (5 to 6 minutes each). The trim search now takes one AC sweep a
+code and the wakeup record 6.5 us, and a psrr sample took about 4 minutes in the `signoff sim` run above.
 
 ## Ports
 
