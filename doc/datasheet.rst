@@ -89,6 +89,8 @@ Limitations
 
 The op-amps reach a unity-gain frequency of 173 to 263 MHz in their integrators, below the 1 GHz that the
 plan budgeted, so the lead resistors carry more of the phase correction and Q varies more with f0 over the code.
-DAC3 and DAC4 hold half units, which are simulated with a fractional multiplier. The preamp's tail has less than
-50 mV of headroom at the slow corners. The thermal noise figure is an estimate from .noise, because ngspice has
-no periodic noise analysis and its devices are silent in transient.
+The resonators' Q is measured with both switches of every DAC off. With the DACs' decisions alternating every
+clock, which switches them at twice f0, res2's ring grows at every corner (trim bench); the resonators' loss in
+the running loop is not measured yet. DAC3 and DAC4 hold half units, which are simulated with a fractional
+multiplier. The preamp's tail has less than 50 mV of headroom at the slow corners. The thermal noise figure is an
+estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.

@@ -222,8 +222,9 @@ project's terms, with what is fixed and what is open in this tree.
        and 306 transistors in place of 8 and 380 gave 106 to 116 s per microsecond. The chgtol of R6 raises it to
        about 160 s. The modulator bench is in ``signoff/kimbp.toml``, and function_tt and power are met there. The
        trim search takes one AC sweep per code, since every AC analysis repeats the transient operating point, and
-       the wakeup record is cut to 6.5 us, so the modulator record starts earlier in CI. The 100 s target, CI's 75
-       minutes and the CPU budget of 200 minutes are open.
+       the wakeup record is cut to 6.5 us, so the modulator record starts about 26 minutes into the spec check.
+       CI took 117 minutes and 393 CPU-minutes on commit 07c9267. The 100 s target, CI's 75 minutes and the CPU
+       budget of 200 minutes are open.
      - The study runs named in the design notes; the README's measured rate; the bench wall times and CPU time
        that ``.ci/run`` prints.
    * - R3

@@ -20,8 +20,8 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
 estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
-figures are the worst over the five corners of `signoff sim signoff/kimbp.toml BENCH` runs of this tree, one per
-bench, which run the same decks as `signoff run` in CI.
+figures are the worst over the five corners of the CI run of commit 07c9267 (`.ci/run` on a clean clone, which runs
+`signoff run signoff/kimbp.toml`); `signoff sim` runs of each bench on the same tree gave the same figures.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ bench, which run the same decks as `signoff run` in CI.
 | psrr_mismatch, 30 samples at tt | at least 40 dB | 25.6 dB | tt, worst sample | psrr | missed, pending |
 | wakeup, release to envelope within 10% | at most 2 us | 1.30 us | ss_cold (tt 1.21, ss_hot 1.23, ff_cold 1.30, ff_hot 1.20 us) | wakeup | met |
 | function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
-| powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | powerdown (CI of commit 3fd072a, deck unchanged) | missed, pending |
+| powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | powerdown | missed, pending |
 | stability_dm, phase margin | at least 45 deg | 62.5 deg | ff_cold | stability | met |
 | stability_cm, phase margin | at least 45 deg | 80.3 deg | ss_hot | stability | met |
 | function_tt, 1024-sample SNDR | at least 56 dB | 59.4 dB | tt, code 100 | modulator | met |
@@ -64,12 +64,13 @@ about 10.5 us and takes 90% of the run time. The macro transients run with KLU, 
 1e-3 and a 1 ns maximum step. Over the first 34 decisions at tt these settings give the same decisions as a run with
 0.25 ns steps at reltol 1e-4. chgtol 3e-15 carries the transients through the latch regenerations at which ngspice
 stopped them with the default charge tolerance (see `doc/design_notes.rst`), at about 35% more time points. With
-other runs sharing the 8 cores the rate was 159 s per simulated microsecond for the tt modulator record (91
-minutes of `signoff sim` for 1100 clocks) and 172 to 195 s for the 6.5 us wakeup runs. `.ci/run` prints each bench
-run's wall time and the CPU time of the whole run. The CI run of commit 3fd072a took 123 minutes on 8 cores and
-483 CPU-minutes, beyond CI's 120-minute limit, because the modulator record (91 minutes) started about 32 minutes
-into the spec check, after the 30 psrr samples (5 to 6 minutes each). The trim search now takes one AC sweep a
-code and the wakeup record 6.5 us, and a psrr sample took about 4 minutes in the `signoff sim` run above.
+other runs sharing the 8 cores the rate was 159 s per simulated microsecond for the tt modulator record (91 minutes
+of `signoff sim` for 1100 clocks) and 172 to 195 s for the 6.5 us wakeup runs. `.ci/run` prints each bench run's
+wall time and the CPU time of the whole run. On commit 07c9267 it took 117 minutes on 8 cores and 393 CPU-minutes
+(123 minutes and 483 CPU-minutes on commit 3fd072a), inside CI's 120-minute limit but far from the 75 minutes and
+200 CPU-minutes aimed at. The modulator record is the long pole: it ran 91 minutes and started about 26 minutes into
+the spec check, after the 30 psrr samples (3.7 to 4.7 minutes each, 5 to 6 before the trim search took one AC sweep
+a code) and beside the five 6.5 us wakeup runs (17 to 21 minutes each).
 
 ## Ports
 
