@@ -62,7 +62,8 @@ DIFFERENCE = {name: f"(v(xloop.{name}p)-v(xloop.{name}n))" for name in ("o1", "o
 def resonator_responses(sim, code, tag="ac"):
     """res1 from the input to its second output, and res2 from res1's output to its own, with f0 and Q of each.
 
-    One sweep serves both the peak and the fit, because each ac analysis repeats the transient operating point."""
+    One sweep from 4 to 12 MHz serves the fit at every code, because each ac analysis repeats the transient
+    operating point."""
     body = loop_filter(code) + f"""
 .control
 {OPERATING_POINT}
