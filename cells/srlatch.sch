@@ -60,3 +60,10 @@ C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=CWB model=cparasitic C=2f spicep
 C {lab_pin.sym} 1100 -180 0 1 {name=l35 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1100 -120 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {route to the flop} 1170 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 -300 0 0 {name=CWMQ model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 -330 0 1 {name=l37 sig_type=std_logic lab=mq}
+C {lab_pin.sym} 1200 -270 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 -300 0 0 {name=CWMB model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1300 -330 0 1 {name=l39 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1300 -270 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {stack midpoints, metal-1 jumper and two drains} 1370 -310 0 0 0.25 0.25 {}

@@ -49,6 +49,21 @@ Resonators pumped by alternating decisions
    only as a check on f0, and Q and the ring-down are taken with both switches off. Open: the resonators' loss in
    the running loop.
 
+Supply rejection in a state the loop never holds
+   The psrr bench held every DAC at one decision. There res2 sits at its rails and res1 detunes (design review,
+   R3), and each sample cost about 4 minutes of transient operating points. At tt, code 100, the DC point of that
+   state, reached by Newton from the nodesets of an 8 us transient, read 26.2 dB for decision 0, against 27.6 dB
+   from the 2 us transient whose end still rang. Fix, in part: the bench measures at rest, with both switches of
+   every DAC off as in the trim bench. The ripple then enters only as common mode, at the DACs' PMOS half-sources
+   and at vcm, and reaches the differential output only through mismatch. The nominal circuit reads 182 to 201 dB
+   over the five corners, which is only the numerical residue of a symmetric netlist, and the 30 samples at tt read
+   37.1 to 60.5 dB, 3 of them below 40 dB (psrr bench, ``signoff sim``). What the rest state leaves out: in the running loop each DAC tail's current ripple flows into
+   the side that the decision picks, so it reaches the output multiplied by the decision stream. Its tone scales
+   with the stream's mean, -0.037 over the 1024 samples of the tt modulator record of CI commit 07c9267, which by
+   that estimate puts the path about 29 dB below the held state's 26 dB, near 55 dB, and spreads the rest as noise.
+   Open: a transient of the running loop with a supply tone near 8 MHz that shows whether the rest state is
+   faithful.
+
 Op-amp
 ------
 
@@ -171,17 +186,24 @@ Simulation
 ----------
 
 No operating point for the loop filter
-   Newton, gmin stepping and source stepping all fail on the loop filter at every corner, and ngspice's own
-   transient fallback runs 10 us, which took 2 minutes a run. Fix: every loop-filter analysis starts from a
-   transient operating point with both switches of every DAC off, so that the resonators rest at zero; a DAC held
-   at one decision gets 2 us.
+   Newton, gmin stepping and source stepping all fail on the loop filter at every corner from ngspice's own
+   starting values, and ngspice's own transient fallback runs 10 us, which took 2 minutes a run. A 2.4 us transient
+   with both switches of every DAC off, so that the resonators rest at zero, took 10 s, and every AC analysis
+   repeated it. Fix: a bench's first loop-filter run takes that transient once, at reltol 1e-3, and writes its node
+   voltages as nodesets. Every later run starts Newton from them, which converges in about eight iterations at any
+   code (tt, codes 0, 15, 99 and 240 from the solution at code 100, with f0 and Q equal to the transient's to five
+   digits), so a trim run takes 2 s. Where Newton fails, the run is repeated with the transient alone, because the
+   transient that ngspice starts after a failed Newton begins from its last iterate and stopped on a too small
+   timestep. The ring runs with alternating decisions start with both switches on, away from the rest state, and
+   take the transient alone.
 
 AC figures taken on the power-up ring
    The transient operating point was 0.6 us long, and the resonators still rang from the power-up at its end, so
    each AC analysis linearised them at a point of that ring. At tt, code 89, with both switches of every DAC on,
    f0 read 0.01% and Q 1.8% below the values on which 2.4 us and 4.8 us agree within 1e-5, and the shorter the
    transient the lower (0.15 us: Q of res1 69.6 against 77.7). Fix: 2.4 us. It costs about 1 s a run, because most
-   of the Newton iterations go into the first 0.3 us of the power-up.
+   of the Newton iterations go into the first 0.3 us of the power-up. Newton from the nodesets now takes each run
+   to the DC point itself.
 
 Ring-down of res2 read as growth
    The first ring-down bench kicked only the modulator input and read res2's output. res1, ringing at res2's
@@ -224,11 +246,31 @@ Timestep too small in the whole macro
    us). A 2 ns maximum step in place of 1 ns saves 10% of the points but moves the resonator outputs 7% to 20% from
    the reference, so the step stays at 1 ns.
 
+   Maximum steps of 2, 4 and 8 ns stopped the tt modulator deck at clock edges at 1.38, 1.28 and 0.97 us. The SR
+   latch's two stack midpoints carried only the junctions of two small PMOS. With an estimated wire load of 1 fF
+   on each (the metal-1 jumper between the stacked devices), the tt deck ran to 1.6 us without chgtol, on 71 points
+   per clock, with the same 35 decisions as a 0.25 ns-step reference of the same circuit and the resonator outputs
+   1.3%, 1.2%, 4.2% and 5.5% rms from it. The wakeup decks without chgtol still stopped at ss_cold (1.88 us) and
+   ff_cold (2.91 us), and with chgtol 6e-15 at 1.91 us. The loads stay in the SR latch, and so does chgtol 3e-15.
+
 Wakeup record shortened
    The wakeup bench ran 18.5 us and took its settled envelope over the last 8 us, which cost about 40 minutes a
    corner at chgtol 3e-15. On the ss_hot run of 16.5 us the wake-up read 1.2625 us with the settled value over the
    last 8 us and the same 1.2625 us when the record was cut at 10.5 us with the settled value over its last 5 us
    (settled envelope 0.1031 and 0.1032 V). The five 10.5 us records of the CI run of commit 3fd072a, cut at 6.5 us
    with the settled value over the last 2.5 us, read within 0.01 us of their full length at every corner (ss_cold
-   1.3218 us both ways, ff_hot 1.2999 against 1.3062 us). The bench now stops at 6.5 us with a 2.5 us settled span,
-   which saves about 11 minutes a corner.
+   1.3218 us both ways, ff_hot 1.2999 against 1.3062 us). The bench then stopped at 6.5 us with a 2.5 us settled
+   span. The five 6.5 us records of the CI run of commit 07c9267, started 0.3 us later and cut 4 us after release
+   with the settled value over the last 1.5 us, read within 0.03 us of their full length (ff_cold 1.272 against
+   1.300 us), and from 1.5 us after release their envelopes stayed within 5.5% of the settled value. A 1 us span
+   was too short: the ff_hot wakeup run without chgtol wandered 8% about its settled value and ended outside the
+   band. The bench now releases pd at 0.2 us and stops at 4.2 us with a 1.5 us settled span.
+
+CI past its time limit
+   The CI run of commit 07c9267 took 117 minutes and 393 CPU-minutes on 8 cores here, and the project's own CI did
+   not finish inside its 120 minutes. Cause: each of the 61 trim searches (five corners of seven benches and the 30
+   psrr samples) repeated a 10 s transient operating point in every AC run, each psrr run held the DACs at both
+   decisions with two more 2 us transients each (about 4 minutes a sample), and the five wakeup runs were 6.5 us
+   long. Fix: the loop-filter runs start Newton from nodesets (a trim run takes 2 s, a psrr sample about 40 s), the
+   psrr bench measures at rest (see the supply rejection entry), the wakeup runs are 4.2 us long and the modulator
+   record 1050 clocks in place of 1100.

@@ -168,8 +168,10 @@ within 0.46 V).
      - A 2 us transient operating point with a DAC held at one decision still rings by up to 88 mV at int1, so the
        supply rejection depends on the phase of that ring.
      - moderate
-     - Use the transient's end state as a nodeset and solve a true DC operating point. Not done yet.
-     - psrr bench; psrr stands in the pending list.
+     - The held state is no longer measured (R3). Newton from the nodesets of an 8 us transient reached its DC
+       point at tt and read 26.2 dB against 27.6 dB from the ringing 2 us transient; from the nodesets of a 2.4 us
+       transient it failed.
+     - The design notes' supply rejection entry.
    * - DR20
      - ngspice's rshunt of 1 GOhm would add 0.3 to 1.1 uA to the power-down current.
      - moderate
@@ -220,18 +222,23 @@ project's terms, with what is fixed and what is open in this tree.
      - serious
      - Partly fixed. KLU with trtol 15, chosen against a 0.25 ns-step reference, and a sequencer of 7 flip-flops
        and 306 transistors in place of 8 and 380 gave 106 to 116 s per microsecond. The chgtol of R6 raises it to
-       about 160 s. The modulator bench is in ``signoff/kimbp.toml``, and function_tt and power are met there. The
-       trim search takes one AC sweep per code, since every AC analysis repeats the transient operating point, and
-       the wakeup record is cut to 6.5 us, so the modulator record starts about 26 minutes into the spec check.
-       CI took 117 minutes and 393 CPU-minutes on commit 07c9267. The 100 s target, CI's 75 minutes and the CPU
-       budget of 200 minutes are open.
+       about 150 s; steps longer than 1 ns left the resonator outputs 5% to 18% from the reference. The modulator
+       bench is in ``signoff/kimbp.toml``, and function_tt and power are met there. The loop-filter benches start
+       Newton from nodesets that each bench takes once from a transient, so a trim run takes 2 s in place of 12 s.
+       The psrr bench measures at rest (R3), the wakeup record is 4.2 us and the modulator record 1050 clocks. CI of
+       commit 07c9267 took 117 minutes and 393 CPU-minutes here and did not finish inside the project CI's 120
+       minutes. The 100 s target, CI's 75 minutes and the CPU budget of 200 minutes are open.
      - The study runs named in the design notes; the README's measured rate; the bench wall times and CPU time
        that ``.ci/run`` prints.
    * - R3
      - The supply-rejection bench holds a DAC at one decision, which saturates res2 and detunes res1.
      - serious
-     - Open.
-     - psrr bench at every corner and 30 samples.
+     - Partly fixed. The bench measures at rest, as the trim bench does, where the ripple reaches the differential
+       output only through mismatch. The nominal circuit is symmetric there, so the psrr row reads only numerical
+       residue at every corner, and the 30 samples read 37.1 to 60.5 dB. The DAC tails' ripple, which the
+       decisions steer in the running loop, is absent at rest. The running-loop transient with a supply tone that
+       is to show the state faithful is open, and so are separate instances for every matched device.
+     - psrr bench at every corner and 30 samples; ``psrr_state`` in ``signoff/pending``.
    * - R4
      - The Rz window between Q of 40 at ss_cold and decay at ff_hot is about 4 Ohm, because the op-amps' unity-gain
        frequency in place moves with temperature and process.
@@ -249,7 +256,8 @@ project's terms, with what is fixed and what is open in this tree.
      - Fixed. At the failing edge one Newton iteration threw the quantizer's latch and flip-flop nodes to
        hundreds of volts, where the kit's PSP model, which has no limiting, overflowed, and ngspice retried from
        the NaN solution. The macro benches run with chgtol 3e-15, so the step control follows those nodes' charges
-       (design notes). Every wakeup run and the modulator record now run through.
+       (design notes). The SR latch's stack midpoints carry an estimated wire load of 1 fF each; without chgtol
+       they carried a tt window through but not the ss_cold and ff_cold wakeup runs.
      - wakeup bench at every corner and the modulator bench, in CI.
    * - R7
      - Measurements that pass on nothing: settling time on an envelope that never left the band, a decay ratio

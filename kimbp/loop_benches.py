@@ -1,22 +1,29 @@
 """Loop-filter benches shared by the trim, resonator, ring-down and supply-rejection commands."""
 
+import re
+import sys
+
 from kimbp import trim
-from kimbp.bench import TUNE, bias_block, supplies, tune_sources
+from kimbp.bench import TUNE, SimulationError, bias_block, supplies, tune_sources
 from kimbp.envelope import decay_ratio
 from kimbp.response import fit_resonance, fit_ring, gain_at
 
 MID_CODE = 0x80
 PERIOD = 1 / 32e6
 FIT_SPAN = 0.05
+NODESETS = "nodesets.spice"
+NODE_VALUE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.I | re.M)
 
-# Newton fails on the loop filter's operating point at every corner, so take it from a transient. The resonators
-# ring from the power-up, and an ac analysis on that ring moves f0 and Q: at tt, code 89, both switches on, 0.6 us
-# left f0 0.01% and Q 1.8% off the values on which 2.4 us and 4.8 us agree within 1e-5.
-OPERATING_POINT = "optran 0 0 0 10n 2.4u 0"
+# Newton fails on the loop filter's operating point from the simulator's own starting values at every corner, so
+# a bench's first run takes it from a transient and keeps its node voltages as nodesets. From them Newton converges
+# in about eight iterations at any code (tt, codes 0, 15, 99 and 240 from the solution at 100, with f0 and Q equal
+# to the transient's within 1e-5), where the transient takes ten seconds. The resonators ring from the power-up,
+# and an ac analysis on that ring moves f0 and Q: at tt, code 89, both switches on, 0.6 us left f0 0.01% and Q
+# 1.8% off the values on which 2.4 us and 4.8 us agree within 1e-5.
+SETTLING = "optran 0 0 0 10n 2.4u 0"
 
-# A DAC held at one decision pushes each resonator off zero and drives res2 to its rails, so the supply benches
-# take a longer transient, whose end still rings (design review, DR19).
-SETTLED_OPERATING_POINT = "optran 0 0 0 10n 2u 0"
+# Newton from the nodesets first, and the transient only where that fails
+OPERATING_POINT = "optran 1 0 0 10n 2.4u 0"
 
 
 def alternating(stop, edge=100e-12):
@@ -35,16 +42,13 @@ def alternating(stop, edge=100e-12):
             for name, line in points.items()}
 
 
-def loop_filter(code, decision=None, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None):
+def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None):
     """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the quantizer's
-    preamp as the load on the summing node, bias and pdnet from bench levels. The DACs are held at one decision,
-    or with no decision given, with both switches off, where the resonators rest at zero and each DAC's outputs see
-    only its cascodes, as the idle output does in operation. Both switches on would join the virtual grounds
-    through the two channels, which no clock of the running loop does, and read each f0 1 to 2% low. decisions
-    gives d and db as sources in place of either."""
-    level = "{vdd}" if decision == 1 else "0"
-    other = "{vdd}" if decision == 0 else "0"
-    decisions = decisions or {"d": level, "db": other}
+    preamp as the load on the summing node, bias and pdnet from bench levels. With no decisions given, both
+    switches of every DAC are off, where the resonators rest at zero and each DAC's outputs see only its cascodes,
+    as the idle output does in operation. Both switches on would join the virtual grounds through the two channels,
+    which no clock of the running loop does, and read each f0 1 to 2% low. decisions gives d and db as sources."""
+    decisions = decisions or {"d": "0", "db": "0"}
     return "\n".join([
         supplies(ac_supply=ac_supply), bias_block(), tune_sources(code),
         f"vinp inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
@@ -56,15 +60,55 @@ def loop_filter(code, decision=None, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), a
     ])
 
 
+def run_from_rest(sim, name, deck):
+    """Runs a loop-filter deck that starts from the nodesets. Where Newton fails there, the transient that follows
+    starts from Newton's last values rather than from zero and can fail too, so the deck runs again with the
+    transient alone."""
+    try:
+        return sim.run(name, deck)
+    except SimulationError:
+        log = sim.folder / f"{name}.log"
+        if not log.exists() or "operating point could not be simulated" not in log.read_text():
+            raise
+    print(f"{name}: Newton failed from the nodesets; operating point from the transient alone", file=sys.stderr)
+    lines = [line for line in deck.splitlines() if not line.startswith(".include") or NODESETS not in line]
+    return sim.run(name, "\n".join(lines).replace(OPERATING_POINT, SETTLING))
+
+
+def nodesets(sim, code):
+    """An include line for the nodesets of the loop filter at rest, found once in the bench's folder."""
+    path = sim.folder / NODESETS
+    if not path.exists():
+        name = "operating_point"
+        # Newton in each deck that starts from these nodesets sets the accuracy, so the transient takes reltol 1e-3,
+        # which halves its time.
+        sim.run(name, loop_filter(code) + f"""
+.control
+{SETTLING}
+op
+print all > {name}.txt
+.endc
+""", reltol="1e-3")
+        printed = sim.folder / f"{name}.txt"
+        if not printed.exists():
+            raise SimulationError(f"{name}.txt was not written")
+        values = NODE_VALUE.findall(printed.read_text())
+        if sum(node.startswith("xloop.") for node, _ in values) < 100:
+            raise SimulationError(f"{name}.txt holds too few loop-filter nodes")
+        # Nodes held by the bench's sources are left out, since other decks drive them elsewhere.
+        path.write_text("".join(f".nodeset v({node})={value}\n" for node, value in values
+                                if not node.endswith("_source")))
+    return f'.include "{path}"'
+
+
 DIFFERENCE = {name: f"(v(xloop.{name}p)-v(xloop.{name}n))" for name in ("o1", "o2", "o3", "o4")}
 
 
 def resonator_responses(sim, code, tag="ac"):
     """res1 from the input to its second output, and res2 from res1's output to its own, with f0 and Q of each.
 
-    One sweep from 4 to 12 MHz serves the fit at every code, because each ac analysis repeats the transient
-    operating point."""
-    body = loop_filter(code) + f"""
+    One sweep from 4 to 12 MHz serves the fit at every code."""
+    body = loop_filter(code) + "\n" + nodesets(sim, code) + f"""
 .control
 {OPERATING_POINT}
 ac lin 321 4meg 12meg
@@ -73,7 +117,7 @@ let second = {DIFFERENCE['o4']}/{DIFFERENCE['o2']}
 wrdata {tag}.dat real(first) imag(first) real(second) imag(second)
 .endc
 """
-    sim.run(tag, body)
+    run_from_rest(sim, tag, body)
     data = sim.table(f"{tag}.dat", 4)
     frequency = data[:, 0]
     responses = [data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]]
@@ -101,9 +145,11 @@ def ring_in_operation(sim, code, resonator, tag):
             f"vkickp kickp_source vcm {kick.format(0.4)}", "rkickp kickp_source xloop.vg3p 12k",
             f"vkickn kickn_source vcm {kick.format(-0.4)}", "rkickn kickn_source xloop.vg3n 12k"])
         output = "o4"
+    # Both switches conduct at the start, away from the rest state of the nodesets, and Newton fails from there, so
+    # this run takes the transient operating point alone.
     sim.run(tag, body + f"""
 .control
-{OPERATING_POINT}
+{SETTLING}
 save xloop.{output}p xloop.{output}n
 tran 0.5n {stop:.3e}
 wrdata {tag}.dat {DIFFERENCE[output]}
@@ -123,25 +169,26 @@ def trimmed_code(sim):
     return trim.search(lambda code: tuple(f0 for f0, _ in resonator_responses(sim, code, f"trim_{code}")[2]))
 
 
-def supply_gain(sim, code, decision):
-    """Gain from vdda to res1's differential output, and from the input to it, at 8 MHz."""
-    body = loop_filter(code, decision, inputs=("dc 0 ac 0", "dc 0 ac 0"), ac_supply=1.0) + f"""
+def supply_gain(sim, code):
+    """Gain from vdda to res1's differential output, and from the input to it, at 8 MHz, at rest as in the trim
+    bench. Held at one decision, the DACs drive res2 to its rails and detune res1 (design review, R3)."""
+    body = loop_filter(code, inputs=("dc 0 ac 0", "dc 0 ac 0"), ac_supply=1.0)
+    run_from_rest(sim, "psrr", body + "\n" + nodesets(sim, code) + f"""
 .control
-{SETTLED_OPERATING_POINT}
+{OPERATING_POINT}
 ac lin 41 7.9meg 8.1meg
 let supply = {DIFFERENCE['o2']}
-wrdata supply_{decision}.dat real(supply) imag(supply)
+wrdata supply.dat real(supply) imag(supply)
 alter vsupply ac=0
 alter vinp ac=0.5
 alter vinn ac=-0.5
 ac lin 41 7.9meg 8.1meg
 let signal = {DIFFERENCE['o2']}/(v(inp)-v(inn))
-wrdata signal_{decision}.dat real(signal) imag(signal)
+wrdata signal.dat real(signal) imag(signal)
 .endc
-"""
-    sim.run(f"psrr_{decision}", body)
+""")
     gains = []
-    for name in (f"supply_{decision}.dat", f"signal_{decision}.dat"):
+    for name in ("supply.dat", "signal.dat"):
         data = sim.table(name, 2)
         gains.append(gain_at(data[:, 0], data[:, 1] + 1j * data[:, 3], trim.TARGET))
     return gains
@@ -163,7 +210,7 @@ def ringdown_ratio(sim, code, tag):
                 f"vkickp kickp_source vcm {pulse.format(0.1)}", "rkickp kickp_source xloop.vg3p 12k",
                 f"vkickn kickn_source vcm {pulse.format(-0.1)}", "rkickn kickn_source xloop.vg3n 12k"])
         name = f"{tag}_{resonator}"
-        sim.run(name, body + f"""
+        run_from_rest(sim, name, body + "\n" + nodesets(sim, code) + f"""
 .control
 {OPERATING_POINT}
 save xloop.{output}p xloop.{output}n

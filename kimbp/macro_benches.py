@@ -13,10 +13,12 @@ PERIOD = 1 / FS
 FULL_SCALE = 0.5
 
 # Settings chosen against a 0.25 ns-step run at reltol 1e-4 over the first decisions at tt. KLU with trtol 15
-# gave the same decisions on 18% fewer time points; trap, trtol 20 or 1.5 ns steps flipped a decision.
+# gave the same decisions on 18% fewer time points; trap, trtol 20 or 1.5 ns steps flipped a decision, and steps
+# of 2 to 8 ns left the resonator outputs 5% to 18% rms from the reference.
 # chgtol 3e-15 makes the step control follow the femtofarad charges of the latch and flip-flop nodes, so that
-# Newton starts near the solution at each regeneration. With the default 1e-14 an iteration there can throw
-# those nodes to hundreds of volts, where the kit's PSP model, which has no limiting, overflows and the run stops.
+# Newton starts near the solution at each regeneration. With 6e-15 or the default 1e-14 an iteration there can
+# throw those nodes to hundreds of volts, where the kit's PSP model, which has no limiting, overflows and the run
+# stops.
 RELTOL = "1e-3"
 SOLVER = "klu trtol=15 chgtol=3e-15"
 OUTPUTS = ("o1", "o2", "o3", "o4")

@@ -7,7 +7,9 @@ from kimbp.loop_benches import trimmed_code
 from kimbp.macro_benches import PERIOD, Record, Timer, macro_deck, run
 from kimbp.spectrum import sndr_short_record
 
-CLOCKS = 1100
+# The 1024 samples start 26 clocks after the start, 0.7 us after release. The tt record of CI commit 07c9267 read
+# 59.4 to 59.6 dB for 1024 samples starting at any clock from 20 to 76.
+CLOCKS = 1050
 SAMPLES = 1024
 TONE_BIN = 257
 RELEASE = 0.1e-6

@@ -4,7 +4,7 @@ import numpy as np
 
 from kimbp import stability
 from kimbp.bench import ROOT, SimulationError, Simulator
-from kimbp.loop_benches import MID_CODE, OPERATING_POINT, loop_filter
+from kimbp.loop_benches import MID_CODE, OPERATING_POINT, loop_filter, nodesets, run_from_rest
 from kimbp.spectrum import MeasurementError
 
 AMPLIFIERS = {"res1_int1": ("res1", "xint1"), "res1_int2": ("res1", "xint2"),
@@ -112,7 +112,7 @@ def probe_levels(netlist, resonator, integrator):
     return "\n\n".join("\n".join(lines) for lines in texts) + "\n", f"loop_filter_probe_{tag}"
 
 
-def deck(netlist, resonator, integrator, tag):
+def deck(netlist, resonator, integrator, tag, start):
     levels, top = probe_levels(netlist, resonator, integrator)
     path = f"{tag}_levels.spice"
     bench = loop_filter(MID_CODE, inputs=("dc 0 ac 0", "dc 0 ac 0"))
@@ -132,7 +132,7 @@ def deck(netlist, resonator, integrator, tag):
                         *(f"let {name} = {vector}" for name, vector in zip(names, vectors)),
                         f"wrdata {tag}_{mode}_{run}.dat " + " ".join(f"real({name}) imag({name})" for name in names),
                         f"alter {source}p ac=0", f"alter {source}n ac=0"]
-    return levels, path, "\n".join([f'.include "{path}"', *lines, BREAK, ".control", *control, ".endc"])
+    return levels, path, "\n".join([f'.include "{path}"', *lines, BREAK, start, ".control", *control, ".endc"])
 
 
 def records(sim, name):
@@ -144,16 +144,18 @@ def records(sim, name):
 def measure(sim, netlist, amplifier):
     resonator, integrator = AMPLIFIERS[amplifier]
     tag = f"stability_{amplifier}"
-    levels, path, body = deck(netlist, resonator, integrator, tag)
+    levels, path, body = deck(netlist, resonator, integrator, tag, nodesets(sim, MID_CODE))
     (sim.folder / path).write_text(levels)
     for mode in SIGNS:
         for run in RUNS:
             (sim.folder / f"{tag}_{mode}_{run}.dat").unlink(missing_ok=True)
-    sim.run(tag, body)
-    # one finished transient operating point for each run, so that no sweep starts from an unsettled one
-    settled = (sim.folder / f"{tag}.log").read_text().count("Transient op finished successfully")
-    if settled != len(SIGNS) * len(RUNS):
-        raise SimulationError(f"{tag}: {settled} of {len(SIGNS) * len(RUNS)} operating points settled")
+    run_from_rest(sim, tag, body)
+    # Newton from the nodesets, or where it fails a finished transient operating point, so that no sweep starts
+    # from an unsettled one
+    log = (sim.folder / f"{tag}.log").read_text()
+    started, settled = log.count("Transient op started"), log.count("Transient op finished successfully")
+    if started != settled:
+        raise SimulationError(f"{tag}: {settled} of {started} transient operating points settled")
     figures = {}
     for mode in SIGNS:
         frequency, voltages = records(sim, f"{tag}_{mode}_voltage.dat")

@@ -3,10 +3,14 @@ from kimbp.envelope import envelope, settling_time, uniform
 from kimbp.loop_benches import trimmed_code
 from kimbp.macro_benches import Record, Timer, macro_deck, run
 
-RELEASE = 0.5e-6
-STOP = 6.5e-6
+# The 2 us window holds the envelope of the running loop within its 10% band, where 1 us lets it leave the band
+# well after wake-up. It lags the envelope by about 0.8 us. The five CI records of commit 07c9267, cut to 4 us after
+# release, read within 0.03 us of their full 6 us, and stayed within 5.5% of the settled value from 1.5 us after
+# release on.
+RELEASE = 0.2e-6
+STOP = 4.2e-6
 WINDOW = 2e-6
-SETTLED = 2.5e-6
+SETTLED = 1.5e-6
 
 
 def main():
