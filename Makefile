@@ -34,7 +34,7 @@ build/sequencer/sequencer.v build/sequencer/sequencer.spice &: rtl/sequencer.sv 
 	@mkdir -p build/sequencer
 	yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
 
-.PHONY: setup loop probe test modulator
+.PHONY: setup loop probe test modulator crossed
 
 setup: $(VENV)/installed
 
@@ -58,6 +58,13 @@ test: setup all probe
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(WITH_VENV) signoff run $$config || exit 1; done
+
+# each block's shortest bench at the crossings of the operating ranges, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
+
+crossed: setup all probe
+	@for corner in $(CROSSINGS); do for bench in trim resonator ringdown stability wakeup; do \
+		$(WITH_VENV) signoff sim benches/crossed_corners.toml $$bench --corner $$corner; done; done
 
 modulator: setup all probe
 	$(WITH_VENV) signoff sim signoff/kimbp.toml modulator --corner tt

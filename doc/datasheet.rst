@@ -76,7 +76,7 @@ resonators' responses at tt, at the code that the trim search chose, with both s
 .. image:: resonator_tt.png
 
 The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, plot
-written by the modulator bench in a ``signoff sim`` run). Its SNDR is 59.4 dB against the 56 dB of the
+written by the modulator bench in the CI run of commit ebebe88). Its SNDR is 59.6 dB against the 56 dB of the
 specification, and the macro draws 11.9 mW from both supplies while converting (same run).
 
 .. image:: spectrum_tt.png
@@ -91,6 +91,11 @@ The op-amps reach a unity-gain frequency of 173 to 263 MHz in their integrators,
 plan budgeted, so the lead resistors carry more of the phase correction and Q varies more with f0 over the code.
 The resonators' Q is measured with both switches of every DAC off. With the DACs' decisions alternating every
 clock, which switches them at twice f0, res2's ring grows at every corner (trim bench); the resonators' loss in
-the running loop is not measured yet. DAC3 and DAC4 hold half units, which are simulated with a fractional
-multiplier. The preamp's tail has less than 50 mV of headroom at the slow corners. The thermal noise figure is an
-estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+the running loop is not measured yet. Supply rejection is measured at rest, with both switches of every DAC off,
+where the supply reaches the differential output only through mismatch; the DAC tails' ripple, which the
+decisions steer in the running loop, is absent there, and the running-loop check is not built yet. At crossings of
+the operating ranges outside the five corners, Q falls to 32 with wcs passives, res2 oscillates at mid code at ff,
+85 C and 1.08 V, and the trim search finds no code with ss transistors and bcs passives (design notes). DAC3 and
+DAC4 hold half units, which are simulated with a fractional multiplier. The preamp's tail has less than 50 mV of
+headroom at the slow corners. The thermal noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in transient.

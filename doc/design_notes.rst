@@ -61,8 +61,11 @@ Supply rejection in a state the loop never holds
    the side that the decision picks, so it reaches the output multiplied by the decision stream. Its tone scales
    with the stream's mean, -0.037 over the 1024 samples of the tt modulator record of CI commit 07c9267, which by
    that estimate puts the path about 29 dB below the held state's 26 dB, near 55 dB, and spreads the rest as noise.
-   Open: a transient of the running loop with a supply tone near 8 MHz that shows whether the rest state is
-   faithful.
+   A study run of the whole macro at tt (the modulator bench's deck, code 100, 1050 clocks, -6 dBFS on bin 257,
+   with 30 mV on vdda at bin 254, 7.94 MHz, schematic) shows no spur: the bitstream's bin at the ripple reads
+   -94.6 dBc against -61 to -89 dBc in the neighbouring band bins off the tone, and the SNDR reads 60.4 dB. A spur
+   below the highest of them puts the running loop's rejection above about 43 dB, where the held state's 26 dB
+   would have put it near -44 dBc. Open: that check as a bench of the configuration, and on the mismatch samples.
 
 Op-amp
 ------
@@ -182,6 +185,61 @@ Noise notch above the band
    every corner's code. The tt code moved from 89 to 100, and the modulator record read 59.4 dB (modulator bench
    through signoff sim, schematic) with its noise minimum in the band.
 
+Crossed corners
+---------------
+
+Each block's shortest bench ran once outside CI at four crossings of the specification's ranges (``signoff sim``
+of ``benches/crossed_corners.toml``, which adds them to the locked corners, as ``make crossed`` runs it, schematic). Resonators and op-amps are
+judged by the trim, resonator, ring-down and stability benches, and the quantizer, DACs and sequencer by the wakeup
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Tuning
+     - Q, lowest
+     - Decay ratio
+     - Phase margin, dm and cm
+     - Wake-up
+   * - ss, -20 C, 1.32 V, passives wcs
+     - 20
+     - 0.11%
+     - 32.2 (missed)
+     - 0.166
+     - 61.3 and 88.4 deg
+     - 1.28 us
+   * - ff, 85 C, 1.08 V, passives bcs
+     - 202
+     - 0.18%
+     - 172
+     - 1.004 (missed)
+     - 66.2 and 71.3 deg
+     - 1.23 us
+   * - ff, 27 C, 1.2 V, passives wcs
+     - 14
+     - 0.12%
+     - 33.5 (missed)
+     - 0.180
+     - 61.5 and 89.8 deg
+     - 1.22 us
+   * - ss, 27 C, 1.2 V, passives bcs
+     - none
+     - failed
+     - failed
+     - failed
+     - 65.5 and 73.3 deg (res1 int1), then past 15 minutes
+     - not run
+
+Q below 40 with wcs passives, as at the locked ss_cold corner, and res2 oscillating at mid code at ff, 85 C and
+1.08 V, are the narrow Rz window of the design review's R4, which these crossings widen. With ss transistors and
+bcs passives the trim search stops: at code 0 both resonators sit near 12 MHz with negative Q, above the 4 to 12
+MHz sweep, and the coarse step cannot be measured. There the stability bench's Newton failed from the nodesets,
+and the transient operating points that followed took it past its 15 minutes after the first op-amp. These cases
+stand open with R4 and are listed under
+``crossed_corners`` in ``signoff/pending``; the locked corners are unchanged.
+
 Simulation
 ----------
 
@@ -273,4 +331,5 @@ CI past its time limit
    decisions with two more 2 us transients each (about 4 minutes a sample), and the five wakeup runs were 6.5 us
    long. Fix: the loop-filter runs start Newton from nodesets (a trim run takes 2 s, a psrr sample about 40 s), the
    psrr bench measures at rest (see the supply rejection entry), the wakeup runs are 4.2 us long and the modulator
-   record 1050 clocks in place of 1100.
+   record 1050 clocks in place of 1100. CI of commit ebebe88 took 103 minutes and 216 CPU-minutes on 8 cores, with
+   study runs sharing the machine. The modulator record, 92 minutes from 11 minutes in, is now nearly all of it.

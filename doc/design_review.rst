@@ -236,9 +236,12 @@ project's terms, with what is fixed and what is open in this tree.
      - Partly fixed. The bench measures at rest, as the trim bench does, where the ripple reaches the differential
        output only through mismatch. The nominal circuit is symmetric there, so the psrr row reads only numerical
        residue at every corner, and the 30 samples read 37.1 to 60.5 dB. The DAC tails' ripple, which the
-       decisions steer in the running loop, is absent at rest. The running-loop transient with a supply tone that
-       is to show the state faithful is open, and so are separate instances for every matched device.
-     - psrr bench at every corner and 30 samples; ``psrr_state`` in ``signoff/pending``.
+       decisions steer in the running loop, is absent at rest. A study run of the running loop at tt with 30 mV on
+       vdda showed no spur above the band's noise, which bounds its rejection above about 43 dB, where the held
+       state read 26 dB. That check as a bench, on the mismatch samples, and separate instances for every matched
+       device are open.
+     - psrr bench at every corner and 30 samples; the study run in the design notes; ``psrr_state`` in
+       ``signoff/pending``.
    * - R4
      - The Rz window between Q of 40 at ss_cold and decay at ff_hot is about 4 Ohm, because the op-amps' unity-gain
        frequency in place moves with temperature and process.
