@@ -310,6 +310,8 @@ Timestep too small in the whole macro
    per clock, with the same 35 decisions as a 0.25 ns-step reference of the same circuit and the resonator outputs
    1.3%, 1.2%, 4.2% and 5.5% rms from it. The wakeup decks without chgtol still stopped at ss_cold (1.88 us) and
    ff_cold (2.91 us), and with chgtol 6e-15 at 1.91 us. The loads stay in the SR latch, and so does chgtol 3e-15.
+   With both, the tt window gives the same 35 decisions as the reference on 93 points per clock, in the same 250 s
+   as without the loads.
 
 Wakeup record shortened
    The wakeup bench ran 18.5 us and took its settled envelope over the last 8 us, which cost about 40 minutes a

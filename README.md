@@ -70,8 +70,8 @@ bench and flow, drawn res1, planted faults) are listed in `signoff/pending`.
 
 The whole macro has 787 sg13_lv transistors, 306 of them in the sequencer's kit cells. Each PSP evaluation costs
 about 10.5 us and takes 90% of the run time. The macro transients run with KLU, trtol 15 and chgtol 3e-15 at reltol
-1e-3 and a 1 ns maximum step. Over the first 34 decisions at tt they gave the same decisions as a run with 0.25 ns
-steps at reltol 1e-4, and with the SR latch's wire loads chgtol 6e-15 and none did so over 35 (design notes).
+1e-3 and a 1 ns maximum step. Over the first 35 decisions at tt they give the same decisions as a run of the same
+deck with 0.25 ns steps at reltol 1e-4 (a 1.6 us study window, which took 250 s with nothing else running).
 chgtol 3e-15 carries the transients through the latch regenerations at which ngspice
 stopped them with the default charge tolerance (see `doc/design_notes.rst`), at about 35% more time points. The
 loop-filter benches take one transient operating point per bench and start every later run's Newton from its node
