@@ -36,27 +36,27 @@ C {sg13g2_pr/cap_cmim.sym} 960 220 0 0 {name=C4 model=cap_cmim w=13.3u l=13.3u m
 C {lab_pin.sym} 960 190 0 1 {name=l9 lab=plate4}
 C {lab_pin.sym} 960 250 0 1 {name=l10 lab=bottom}
 T {coarse bit 4, 1 unit} 920 270 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M7 l=0.2u w=88u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M7 l=0.2u w=36u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l11 lab=top}
 C {lab_pin.sym} -20 440 0 0 {name=l12 lab=tune7}
 C {lab_pin.sym} 20 470 0 1 {name=l13 lab=plate7}
 C {lab_pin.sym} 20 440 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 440 0 0 {name=M6 l=0.2u w=88u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 440 0 0 {name=M6 l=0.2u w=36u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 410 0 1 {name=l15 lab=top}
 C {lab_pin.sym} 300 440 0 0 {name=l16 lab=tune6}
 C {lab_pin.sym} 340 470 0 1 {name=l17 lab=plate6}
 C {lab_pin.sym} 340 440 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M5 l=0.2u w=88u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M5 l=0.2u w=36u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l19 lab=top}
 C {lab_pin.sym} 620 440 0 0 {name=l20 lab=tune5}
 C {lab_pin.sym} 660 470 0 1 {name=l21 lab=plate5}
 C {lab_pin.sym} 660 440 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 440 0 0 {name=M4 l=0.2u w=88u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 440 0 0 {name=M4 l=0.2u w=36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 410 0 1 {name=l23 lab=top}
 C {lab_pin.sym} 940 440 0 0 {name=l24 lab=tune4}
 C {lab_pin.sym} 980 470 0 1 {name=l25 lab=plate4}
 C {lab_pin.sym} 980 440 0 1 {name=l26 lab=vss}
-T {ron x c under 30 ps at ss_cold, shared drain on top} 920 490 0 0 0.18 0.18 {}
+T {Ron Cunit about 100 ps at ss_cold. A wider switch puts more channel and drain capacitance on the virtual ground than its lead is worth.} 920 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mkeep7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l27 lab=plate7}
 C {lab_pin.sym} -20 660 0 0 {name=l28 lab=tune7}
@@ -94,27 +94,27 @@ C {sg13g2_pr/cap_cmim.sym} 960 880 0 0 {name=C0 model=cap_cmim w=3.7u l=3.7u m=1
 C {lab_pin.sym} 960 850 0 1 {name=l49 lab=plate0}
 C {lab_pin.sym} 960 910 0 1 {name=l50 lab=bottom}
 T {fine bit 0, 1 unit} 920 930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M3 l=0.2u w=12u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M3 l=0.2u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l51 lab=top}
 C {lab_pin.sym} -20 1100 0 0 {name=l52 lab=tune3}
 C {lab_pin.sym} 20 1130 0 1 {name=l53 lab=plate3}
 C {lab_pin.sym} 20 1100 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=M2 l=0.2u w=12u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=M2 l=0.2u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1070 0 1 {name=l55 lab=top}
 C {lab_pin.sym} 300 1100 0 0 {name=l56 lab=tune2}
 C {lab_pin.sym} 340 1130 0 1 {name=l57 lab=plate2}
 C {lab_pin.sym} 340 1100 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=M1 l=0.2u w=12u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=M1 l=0.2u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1070 0 1 {name=l59 lab=top}
 C {lab_pin.sym} 620 1100 0 0 {name=l60 lab=tune1}
 C {lab_pin.sym} 660 1130 0 1 {name=l61 lab=plate1}
 C {lab_pin.sym} 660 1100 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=M0 l=0.2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=M0 l=0.2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1070 0 1 {name=l63 lab=top}
 C {lab_pin.sym} 940 1100 0 0 {name=l64 lab=tune0}
 C {lab_pin.sym} 980 1130 0 1 {name=l65 lab=plate0}
 C {lab_pin.sym} 980 1100 0 1 {name=l66 lab=vss}
-T {ron x c under 30 ps at ss_cold, shared drain on top} 920 1150 0 0 0.18 0.18 {}
+T {as the coarse switches, shared drain on top} 920 1150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Mkeep3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l67 lab=plate3}
 C {lab_pin.sym} -20 1320 0 0 {name=l68 lab=tune3}

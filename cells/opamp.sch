@@ -10,6 +10,7 @@ C {opin.sym} -400 60 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 90 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 120 0 0 {name=p5 lab=vcm}
 C {ipin.sym} -400 150 0 0 {name=p6 lab=nbias}
+C {ipin.sym} -400 165 0 0 {name=p10 lab=ngm}
 C {ipin.sym} -400 180 0 0 {name=p7 lab=pd}
 C {iopin.sym} -400 210 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -400 240 0 0 {name=p9 lab=vss}
@@ -104,7 +105,7 @@ T {clamps the cascode gates in pd} 1560 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M0 l=1u w=32u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} -20 440 0 0 {name=l54 lab=tailbias}
-C {lab_pin.sym} 20 470 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 20 470 0 1 {name=l55 lab=foot}
 C {lab_pin.sym} 20 440 0 1 {name=l56 lab=vss}
 T {200 uA first-stage tail} -40 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 440 0 0 {name=M1a l=0.8u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -170,13 +171,13 @@ T {keeps the load a cm diode at hf} 3800 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 4160 440 0 0 {name=Clb model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 4160 410 0 1 {name=l97 lab=firstp}
 C {lab_pin.sym} 4160 470 0 1 {name=l98 lab=loadgate}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=M5a l=0.4u w=40u ng=8 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=M5a l=0.4u w=40u ng=8 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l99 lab=vdda}
 C {lab_pin.sym} -20 660 0 0 {name=l100 lab=firstn}
 C {lab_pin.sym} 20 690 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 20 660 0 1 {name=l102 lab=vdda}
-T {output, driven by the first stage} -40 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 660 0 0 {name=M5b l=0.4u w=40u ng=8 m=10 model=sg13_lv_pmos spiceprefix=X}
+T {output, 1.3 mA, above the ff share at ff_hot} -40 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 660 0 0 {name=M5b l=0.4u w=40u ng=8 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 630 0 1 {name=l103 lab=vdda}
 C {lab_pin.sym} 300 660 0 0 {name=l104 lab=firstp}
 C {lab_pin.sym} 340 690 0 1 {name=l105 lab=outn}
@@ -192,23 +193,23 @@ C {lab_pin.sym} 980 630 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 940 660 0 0 {name=l112 lab=sinkgate}
 C {lab_pin.sym} 980 690 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 980 660 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=M7a l=0.8u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=M7a l=0.4u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l115 lab=outn}
 C {lab_pin.sym} 1260 660 0 0 {name=l116 lab=inp}
 C {lab_pin.sym} 1300 690 0 1 {name=l117 lab=tailff}
 C {lab_pin.sym} 1300 660 0 1 {name=l118 lab=vss}
-T {feed-forward pair, zero near fu} 1240 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 660 0 0 {name=M7b l=0.8u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {feed-forward pair, sets fu; short l for little input capacitance} 1240 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 660 0 0 {name=M7b l=0.4u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 630 0 1 {name=l119 lab=outp}
 C {lab_pin.sym} 1580 660 0 0 {name=l120 lab=inn}
 C {lab_pin.sym} 1620 690 0 1 {name=l121 lab=tailff}
 C {lab_pin.sym} 1620 660 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 660 0 0 {name=M8 l=1u w=32u ng=1 m=50 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 660 0 0 {name=M8 l=1u w=32u ng=1 m=60 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 630 0 1 {name=l123 lab=tailff}
-C {lab_pin.sym} 1900 660 0 0 {name=l124 lab=tailbias}
+C {lab_pin.sym} 1900 660 0 0 {name=l124 lab=ngm}
 C {lab_pin.sym} 1940 690 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1940 660 0 1 {name=l126 lab=vss}
-T {1000 uA feed-forward tail} 1880 710 0 0 0.18 0.18 {}
+T {60 units of the gm-tracking bias, 1 mA at tt} 1880 710 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=Rcma w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 850 0 1 {name=l127 lab=outp}
 C {lab_pin.sym} 0 910 0 1 {name=l128 lab=cmsense}
@@ -275,3 +276,9 @@ C {lab_pin.sym} 960 1130 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1280 1100 0 0 {name=Cwsense model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1280 1070 0 1 {name=l167 lab=cmsense}
 C {lab_pin.sym} 1280 1130 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=Mfoot l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1070 0 1 {name=l300 lab=foot}
+C {lab_pin.sym} 1580 1100 0 0 {name=l301 lab=pdb}
+C {lab_pin.sym} 1620 1130 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 1620 1100 0 1 {name=l303 lab=vss}
+T {Open the first-stage tail in pd, because the clamps there put the whole supply across the cascodes and leaked 0.8 uA at ff_hot. Wide, so that it drops about 1 mV in operation.} 1560 1150 0 0 0.18 0.18 {}

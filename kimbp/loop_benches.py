@@ -11,6 +11,7 @@ from kimbp.response import fit_resonance, fit_ring, gain_at
 MID_CODE = 0x80
 PERIOD = 1 / 32e6
 FIT_SPAN = 0.05
+BALANCED = "{0.7*vdd}"
 NODESETS = "nodesets.spice"
 NODE_VALUE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.I | re.M)
 
@@ -44,11 +45,13 @@ def alternating(stop, edge=100e-12):
 
 def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None):
     """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the quantizer's
-    preamp as the load on the summing node, bias and pdnet from bench levels. With no decisions given, both
-    switches of every DAC are off, where the resonators rest at zero and each DAC's outputs see only its cascodes,
-    as the idle output does in operation. Both switches on would join the virtual grounds through the two channels,
-    which no clock of the running loop does, and read each f0 1 to 2% low. decisions gives d and db as sources."""
-    decisions = decisions or {"d": "0", "db": "0"}
+    preamp as the load on the summing node, bias and pdnet from bench levels. With no decisions given, d and db
+    both sit at 0.7 vdd, where both switches of every DAC carry half of its current in saturation: each virtual
+    ground gets the running loop's average common-mode current and no differential one, and the switches' output
+    resistance keeps the two outputs apart. With both switches off, the PMOS halves lifted the virtual grounds 30
+    to 80 mV at ss_cold, which starved the bank switches and cut Q. With both fully on, the channels joined the
+    outputs and f0 read 1 to 2% low. decisions gives d and db as sources."""
+    decisions = decisions or {"d": BALANCED, "db": BALANCED}
     return "\n".join([
         supplies(ac_supply=ac_supply), bias_block(), tune_sources(code),
         f"vinp inp_source vcm {inputs[0]}", "rinp inp_source inp 50",

@@ -1,6 +1,6 @@
-.subckt integrator vgp vgn outp outn tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 reset vcm nbias pd vdda vss
+.subckt integrator vgp vgn outp outn tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 reset vcm nbias ngm pd vdda vss
 * vgp drives the op-amp's inverting input, so outp = -(current into vgp)/(s C), and likewise on the n side
-xamp vgn vgp outp outn vcm nbias pd vdda vss opamp
+xamp vgn vgp outp outn vcm nbias ngm pd vdda vss opamp
 
 * lead resistor, 61.9 Ohm with a 4% head share, in series with each bank to cancel the op-amp's excess phase at 8 MHz
 xrzp outp leadp vss rppd w=28u l=6.4u m=1 b=0
