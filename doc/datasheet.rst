@@ -96,6 +96,7 @@ where the supply reaches the differential output only through mismatch; the DAC 
 decisions steer in the running loop, is absent there, and the running-loop check is not built yet. At crossings of
 the operating ranges outside the five corners, Q falls to 32 with wcs passives, res2 oscillates at mid code at ff,
 85 C and 1.08 V, and the trim search finds no code with ss transistors and bcs passives (design notes). DAC3 and
-DAC4 hold half units, which are simulated with a fractional multiplier. The preamp's tail has less than 50 mV of
+DAC4 each end in a half unit, a cell at half width, whose tail carries 2.45 uA at tt where half of a full cell's
+is 2.59 uA. The preamp's tail has less than 50 mV of
 headroom at the slow corners. The thermal noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient.

@@ -11,7 +11,7 @@ xres1 vg1p vg1n o1p o1n vg2p vg2n o2p o2n tune7 tune6 tune5 tune4 tune3 tune2 tu
 + vdda vss res1
 
 * a1 positive, subtracts from x1
-xdac1 d db vg1n vg1p nbias pbias pd vdda vss dac m={abs(dac1_units)}
+xdac1 d db vg1n vg1p nbias pbias pd vdda vss dac m={floor(abs(dac1_units))}
 
 * resonator 2 fed from resonator 1 through rm
 xrmp o2p vg3p vss rppd w=1u l={r_mid_length} b=0 m=1
@@ -20,11 +20,13 @@ xres2 vg3p vg3n o3p o3n vg4p vg4n o4p o4n tune7 tune6 tune5 tune4 tune3 tune2 tu
 + vdda vss res2
 
 * a3 and a4 negative, add to x3 and x4
-xdac3 d db vg3p vg3n nbias pbias pd vdda vss dac m={abs(dac3_units)}
-xdac4 d db vg4n vg4p nbias pbias pd vdda vss dac m={abs(dac4_units)}
+xdac3 d db vg3p vg3n nbias pbias pd vdda vss dac m={floor(abs(dac3_units))}
+xdac3half d db vg3p vg3n nbias pbias pd vdda vss dac_half m=1
+xdac4 d db vg4n vg4p nbias pbias pd vdda vss dac m={floor(abs(dac4_units))}
+xdac4half d db vg4n vg4p nbias pbias pd vdda vss dac_half m=1
 
 * quantizer summing node, a5 negative, adds
 xrsp o4p sump vss rppd w=1u l={r_sum_length} b=0 m=1
 xrsn o4n sumn vss rppd w=1u l={r_sum_length} b=0 m=1
-xdac5 d db sump sumn nbias pbias pd vdda vss dac m={abs(dac5_units)}
+xdac5 d db sump sumn nbias pbias pd vdda vss dac m={floor(abs(dac5_units))}
 .ends

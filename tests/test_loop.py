@@ -60,3 +60,16 @@ def test_dac_signs_match_the_loop_filter_wiring():
     values = dict(re.findall(r"(dac\d)_units=(-?[0-9.]+)", (ROOT / "spice/loop_values.spice").read_text()))
     signs = {name: float(count) > 0 for name, count in values.items()}
     assert signs == {"dac1": True, "dac3": False, "dac4": False, "dac5": False}
+
+
+def test_dac_instances_add_up_to_the_sizes():
+    values = {name: abs(float(count)) for name, count in
+              re.findall(r"(dac\d)_units=(-?[0-9.]+)", (ROOT / "spice/loop_values.spice").read_text())}
+    instances = [line.split() for line in (ROOT / "spice/loop_filter.spice").read_text().splitlines()
+                 if line.startswith("xdac")]
+    for name, size in values.items():
+        full = [words for words in instances if words[0] == f"x{name}"]
+        halves = [words for words in instances if words[0] == f"x{name}half"]
+        assert len(full) == 1 and full[0][-2:] == ["dac", f"m={{floor(abs({name}_units))}}"]
+        assert all(words[-2:] == ["dac_half", "m=1"] and words[1:-2] == full[0][1:-2] for words in halves)
+        assert int(size) + len(halves) / 2 == size
