@@ -128,3 +128,42 @@ def worst(figures):
         raise MeasurementError("no loops measured")
     name = min(figures, key=lambda key: figures[key][1])
     return name, *figures[name]
+
+
+def gain_db(frequency, output, given, at):
+    """Gain in dB at frequency at, from records of an amplifier's output and its input, interpolated in log
+    frequency. The gain there must lie within 90 deg of zero phase, as a non-inverting gain does."""
+    frequency, (output, given) = _records(frequency, output, given)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:.3g} Hz lies outside the record, {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    if np.any(given == 0):
+        raise MeasurementError("input record is zero at some frequency")
+    gain = output / given
+    if np.any(gain == 0):
+        raise MeasurementError("output record is zero at some frequency")
+    position = np.log10(frequency)
+    magnitude = np.interp(np.log10(at), position, 20 * np.log10(np.abs(gain)))
+    phase = np.degrees(np.interp(np.log10(at), position, np.unwrap(np.angle(gain))))
+    if abs(phase) > 90:
+        raise MeasurementError(f"gain phase {phase:.1f} deg at {at:.3g} Hz is that of an inverting gain")
+    return float(magnitude)
+
+
+def _pick(values, choose):
+    if not values:
+        raise MeasurementError("no values")
+    for name, value in values.items():
+        if not (isinstance(value, (int, float)) and np.isfinite(value)):
+            raise MeasurementError(f"{name} is {value}, not a finite number")
+    name = choose(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def lowest(values):
+    """Name and value of the smallest of a mapping of names to numbers."""
+    return _pick(values, min)
+
+
+def highest(values):
+    """Name and value of the largest of a mapping of names to numbers."""
+    return _pick(values, max)

@@ -138,3 +138,58 @@ def test_probe_levels_break_the_chosen_amplifier(amplifier, outputs):
     probed = [line.split()[0] for line in levels[f"{resonator}_probe_{integrator[1:]}"]
               if line.split() and line.split()[-1] == "integrator_probe"]
     assert probed == [integrator]
+
+
+def test_gain_reads_a_one_pole_amplifier():
+    frequency = np.logspace(3, 5, 21)
+    given = np.full(frequency.shape, 1e-4 + 2e-5j)
+    output = 2000 / (1 + 1j * frequency / 40e3) * given
+    expected = 20 * math.log10(2000 / math.hypot(1, 10e3 / 40e3))
+    assert stability.gain_db(frequency, output, given, 10e3) == pytest.approx(expected, abs=0.01)
+    # between points
+    expected = 20 * math.log10(2000 / math.hypot(1, 12e3 / 40e3))
+    assert stability.gain_db(frequency, output, given, 12e3) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("garble", ["inverted", "outside", "nan", "short", "zero"])
+def test_garbled_gain_records_fail(garble):
+    frequency = np.logspace(3, 5, 21)
+    given = np.full(frequency.shape, 1e-4 + 0j)
+    output = 2000 / (1 + 1j * frequency / 40e3) * given
+    at = 10e3
+    if garble == "inverted":
+        output = -output
+    elif garble == "outside":
+        at = 500.0
+    elif garble == "nan":
+        output[10] = np.nan
+    elif garble == "short":
+        given = given[:-1]
+    elif garble == "zero":
+        given[3] = 0
+    with pytest.raises(MeasurementError):
+        stability.gain_db(frequency, output, given, at)
+
+
+def test_lowest_and_highest_in_either_order():
+    values = [("res1_int1_code0", 230e6), ("res2_int2_trimmed", 190e6), ("res1_int2_code255", 250e6)]
+    for ordered in (values, values[::-1]):
+        assert stability.lowest(dict(ordered)) == ("res2_int2_trimmed", 190e6)
+        assert stability.highest(dict(ordered)) == ("res1_int2_code255", 250e6)
+
+
+@pytest.mark.parametrize("values", [{}, {"res1_int1_code0": float("nan")}, {"res1_int1_code0": None}])
+def test_lowest_of_missing_or_garbled_values_fails(values):
+    with pytest.raises(MeasurementError):
+        stability.lowest(values)
+    with pytest.raises(MeasurementError):
+        stability.highest(values)
+
+
+@pytest.mark.parametrize("amplifier, ground", [("res1_int1", "vg1"), ("res2_int2", "vg4")])
+def test_gain_run_reads_the_amplifier_under_test(amplifier, ground):
+    _, _, body = bench.deck(OPAMP, amplifier, 77, "tag", "")
+    lines = body.splitlines()
+    assert f"let input = v(xloop.{ground}n) - v(xloop.{ground}p)" in lines
+    assert "let output = v(breakp_drain) - v(breakn_drain)" in lines
+    assert "alter vinp ac=0.5" in lines and "alter vinn ac=-0.5" in lines

@@ -4,14 +4,17 @@ import numpy as np
 
 from kimbp import stability
 from kimbp.bench import ROOT, SimulationError, Simulator
-from kimbp.loop_benches import MID_CODE, OPERATING_POINT, loop_filter, nodesets, run_from_rest
+from kimbp.loop_benches import MID_CODE, OPERATING_POINT, loop_filter, nodesets, run_from_rest, trimmed_code
 from kimbp.spectrum import MeasurementError
 
 AMPLIFIERS = {"res1_int1": ("res1", "xint1"), "res1_int2": ("res1", "xint2"),
               "res2_int1": ("res2", "xint1"), "res2_int2": ("res2", "xint2")}
+# loop-filter nets at each op-amp's inputs, which meet its inverting (p) and non-inverting (n) pins
+VIRTUAL_GROUNDS = {"res1_int1": "vg1", "res1_int2": "vg2", "res2_int1": "vg3", "res2_int2": "vg4"}
 LEVELS = {"integrator": "spice/integrator.spice", "resonator": "spice/resonator.spice",
           "loop_filter": "spice/loop_filter.spice"}
 SWEEP = "ac dec 40 1meg 10g"
+GAIN_SWEEP = "ac dec 10 100 100k"
 
 # The resonator's own pole pair at f0 puts a notch in each op-amp's differential loop gain, with two unity
 # crossings near f0 whose margin is the resonator's damping, which the resonator and ringdown rows judge. Read
@@ -30,6 +33,7 @@ vinjectn injectn breakn 0"""
 RUNS = {"voltage": ("vbreak", ["v(breakp)", "v(breakn)", "v(breakp_drain)", "v(breakn_drain)"]),
         "current": ("ibreak", ["-i(vbreakp)", "-i(vbreakn)", "i(vinjectp)", "i(vinjectn)"])}
 SIGNS = {"dm": (0.5, -0.5), "cm": (1, 1)}
+GAIN_AT = 1e3
 
 
 def subcircuits(text):
@@ -112,10 +116,11 @@ def probe_levels(netlist, resonator, integrator):
     return "\n\n".join("\n".join(lines) for lines in texts) + "\n", f"loop_filter_probe_{tag}"
 
 
-def deck(netlist, resonator, integrator, tag, start):
+def deck(netlist, amplifier, code, tag, start):
+    resonator, integrator = AMPLIFIERS[amplifier]
     levels, top = probe_levels(netlist, resonator, integrator)
     path = f"{tag}_levels.spice"
-    bench = loop_filter(MID_CODE, inputs=("dc 0 ac 0", "dc 0 ac 0"))
+    bench = loop_filter(code, inputs=("dc 0 ac 0", "dc 0 ac 0"))
     lines = []
     for line in bench.splitlines():
         words = line.split()
@@ -132,23 +137,36 @@ def deck(netlist, resonator, integrator, tag, start):
                         *(f"let {name} = {vector}" for name, vector in zip(names, vectors)),
                         f"wrdata {tag}_{mode}_{run}.dat " + " ".join(f"real({name}) imag({name})" for name in names),
                         f"alter {source}p ac=0", f"alter {source}n ac=0"]
+    # with every injection at zero and the loop driven at its input, the op-amp sees its whole load in place
+    ground = VIRTUAL_GROUNDS[amplifier]
+    control += [OPERATING_POINT, "alter vinp ac=0.5", "alter vinn ac=-0.5", GAIN_SWEEP,
+                "let output = v(breakp_drain) - v(breakn_drain)", f"let input = v(xloop.{ground}n) - v(xloop.{ground}p)",
+                f"wrdata {tag}_gain.dat real(output) imag(output) real(input) imag(input)"]
     return levels, path, "\n".join([f'.include "{path}"', *lines, BREAK, start, ".control", *control, ".endc"])
 
 
-def records(sim, name):
-    data = sim.table(name, 8)
+def records(sim, name, count=4):
+    data = sim.table(name, 2 * count)
     values = data[:, 1::2]
-    return data[:, 0], [values[:, 2 * index] + 1j * values[:, 2 * index + 1] for index in range(4)]
+    return data[:, 0], [values[:, 2 * index] + 1j * values[:, 2 * index + 1] for index in range(count)]
 
 
-def measure(sim, netlist, amplifier):
-    resonator, integrator = AMPLIFIERS[amplifier]
-    tag = f"stability_{amplifier}"
-    levels, path, body = deck(netlist, resonator, integrator, tag, nodesets(sim, MID_CODE))
+def measure(sim, netlist, amplifier, code, label):
+    """(unity-gain frequency, phase margin) of the differential and common-mode loops, and the op-amp's loaded
+    DC gain in dB.
+
+    The DC gain is read at 1 kHz from the op-amp's differential output over its differential input in place, with
+    the loop driven at its input, so that the op-amp drives its integrator's feedback network and the next stage as
+    in operation. It is not read from the loop-gain record, since below f0 that loop runs through the resonator's
+    other integrator and reads 108 to 116 dB at 10 kHz (tt). The first integrators' gain falls about 1.2 dB from
+    1 to 10 kHz (tt) and is flat within 0.05 dB below 1.6 kHz."""
+    tag = f"stability_{amplifier}_{label}"
+    levels, path, body = deck(netlist, amplifier, code, tag, nodesets(sim, MID_CODE))
     (sim.folder / path).write_text(levels)
     for mode in SIGNS:
         for run in RUNS:
             (sim.folder / f"{tag}_{mode}_{run}.dat").unlink(missing_ok=True)
+    (sim.folder / f"{tag}_gain.dat").unlink(missing_ok=True)
     run_from_rest(sim, tag, body)
     # Newton from the nodesets, or where it fails a finished transient operating point, so that no sweep starts
     # from an unsettled one
@@ -165,28 +183,48 @@ def measure(sim, netlist, amplifier):
         gain = stability.loop_gain(frequency, voltages, currents, mode)
         np.savetxt(sim.folder / f"{tag}_{mode}_gain.dat", np.column_stack([frequency, gain.real, gain.imag]))
         figures[mode] = stability.margin(frequency, gain, FLOORS[mode])
-    return figures
+    frequency, (output, given) = records(sim, f"{tag}_gain.dat", 2)
+    return figures, stability.gain_db(frequency, output, given, GAIN_AT)
+
+
+def codes(sim):
+    """Codes at which every op-amp is measured, by label: both ends, mid and the corner's own."""
+    trimmed, *_ = trimmed_code(sim)
+    print(f"trimmed_code = {trimmed}")
+    return {"code0": 0, "code128": MID_CODE, "trimmed": trimmed, "code255": 255}
 
 
 def main():
     sim = Simulator()
     netlist = sim.netlist.read_text()
-    figures, failures = {"dm": {}, "cm": {}}, []
-    for amplifier in AMPLIFIERS:
-        try:
-            measured = measure(sim, netlist, amplifier)
-        except (SimulationError, MeasurementError) as error:
-            failures.append(f"{amplifier}: {error}")
-            continue
-        for mode, (unity, phase) in measured.items():
-            print(f"fu_{mode}_{amplifier}_mhz = {unity / 1e6:.2f}")
-            print(f"pm_{mode}_{amplifier}_deg = {phase:.2f}")
-            figures[mode][amplifier] = (unity, phase)
+    # the nodesets come from mid code before the trim search, which would take them at its first code
+    nodesets(sim, MID_CODE)
+    figures, gains, failures = {"dm": {}, "cm": {}}, {}, []
+    for label, code in codes(sim).items():
+        for amplifier in AMPLIFIERS:
+            name = f"{amplifier}_{label}"
+            try:
+                measured, gain = measure(sim, netlist, amplifier, code, label)
+            except (SimulationError, MeasurementError) as error:
+                failures.append(f"{name}: {error}")
+                continue
+            for mode, (unity, phase) in measured.items():
+                print(f"fu_{mode}_{name}_mhz = {unity / 1e6:.2f}")
+                print(f"pm_{mode}_{name}_deg = {phase:.2f}")
+                figures[mode][name] = (unity, phase)
+            print(f"gain_dm_{name}_db = {gain:.2f}")
+            gains[name] = gain
     if failures:
         sys.exit("\n".join(failures))
     for mode, measured in figures.items():
         _, _, phase = stability.worst(measured)
         print(f"pm_{mode}_deg = {phase:.2f}")
+    _, unity = stability.lowest({name: unity for name, (unity, _) in figures["dm"].items()})
+    print(f"fu_dm_min_mhz = {unity / 1e6:.2f}")
+    _, low = stability.lowest(gains)
+    _, high = stability.highest(gains)
+    print(f"gain_min_db = {low:.2f}")
+    print(f"gain_max_db = {high:.2f}")
 
 
 if __name__ == "__main__":
