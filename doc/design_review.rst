@@ -31,7 +31,7 @@ First review
      - Loaded op-amp gain of 49 to 56 dB and Q of 65 to 250 as design targets, ideal SQNR of at least 70 dB with
        both zeros at fs/4, thermal floor of at most -74 dBFS.
      - Loop synthesis (70.4 dB ideal peak SQNR with the rounded DAC sizes); resonator bench q_min at every corner;
-       the noise bench (estimate from .noise), run at tt only and not part of CI, since no row names it.
+       the noise bench (estimate from .noise) at every corner, row noise_floor.
    * - DR3
      - At ss_hot the bank's floor of 0.81 Cnom leaves f0 0.9 to 1.4% low at code 0.
      - serious

@@ -33,12 +33,12 @@ figures are the worst over the five corners of the CI run of commit ebebe88 (`.c
 | wakeup, release to envelope within 10% | at most 2 us | 1.26 us | tt (ss_cold 1.20, ss_hot 1.18, ff_cold 1.20, ff_hot 1.22 us) | wakeup | met |
 | function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
 | powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | powerdown | missed, pending |
-| stability_dm, phase margin | at least 45 deg | 62.5 deg | ff_cold | stability | met |
-| stability_cm, phase margin | at least 45 deg | 80.3 deg | ss_hot | stability | met |
+| stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 59.4 deg | tt, res1 int1 at code 255 (ss_hot 61.1 deg) | stability | met |
+| stability_cm, phase margin, same codes | at least 45 deg | 79.0 deg | ss_hot, res2 int1 at code 255 (tt 85.2 deg) | stability | met |
 | function_tt, 1024-sample SNDR | at least 56 dB | 59.6 dB | tt, code 100 | modulator | met |
 | power | at most 18 mW | 11.9 mW | tt, same run | modulator | met |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
-| in-band thermal noise, estimate from .noise | plan budget -74 dBFS | -79.3 dBFS | tt | `signoff sim signoff/kimbp.toml noise --corner tt` | estimate |
+| noise_floor, in-band noise referred to the input, estimate from .noise at mid code, at rest | at most -74 dBFS | -59.7 dBFS | ss_hot (tt -71.4, ss_cold -63.0, ff_cold -71.8, ff_hot -69.9 dBFS) | noise | missed, pending |
 
 The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.4 dB at -3 dBFS for the rounded DAC sizes; that is
 a model of the ideal loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
