@@ -50,17 +50,23 @@ xnext dout_next dout vddd 0 sg13g2_buf_1
 .control
 * the macro is powered down, where a short transient gives the operating point at once
 optran 0 0 0 10n 0.2u 0
-save vsupply#branch vdigital#branch iref_pin
+save vsupply#branch vdigital#branch iref_pin vtune7#branch vtune6#branch vtune5#branch vtune4#branch
++ vtune3#branch vtune2#branch vtune1#branch vtune0#branch
 tran 0.5n 2u
 meas tran analog_current avg i(vsupply) from=1u to=2u
 meas tran digital_current avg i(vdigital) from=1u to=2u
 meas tran iref_v avg v(iref_pin) from=1u to=2u
-let idd = -(analog_current + digital_current) * 1e6
+* the tune pins' current counts as supply current
+let tune = i(vtune7) + i(vtune6) + i(vtune5) + i(vtune4) + i(vtune3) + i(vtune2) + i(vtune1) + i(vtune0)
+meas tran tune_current avg tune from=1u to=2u
+let idd = -(analog_current + digital_current + tune_current) * 1e6
 let iref_into_pin = (20e-6 - iref_v / 10e6) * 1e6
 echo "iref_v = $&iref_v"
 echo "iref_ua = $&iref_into_pin"
 let analog = -analog_current * 1e6
 echo "idd_analog_ua = $&analog"
+let tune_ua = -tune_current * 1e6
+echo "idd_tune_ua = $&tune_ua"
 echo "idd_ua = $&idd"
 .endc
 .end

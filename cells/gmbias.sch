@@ -46,18 +46,18 @@ C {lab_pin.sym} 20 190 0 1 {name=l23 lab=vdda}
 C {lab_pin.sym} -20 220 0 0 {name=l24 lab=mirror}
 C {lab_pin.sym} 20 250 0 1 {name=l25 lab=core}
 C {lab_pin.sym} 20 220 0 1 {name=l26 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 220 0 0 {name=Mpout l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 220 0 0 {name=Mpout l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 190 0 1 {name=l27 lab=vdda}
 C {lab_pin.sym} 300 220 0 0 {name=l28 lab=mirror}
 C {lab_pin.sym} 340 250 0 1 {name=l29 lab=ngm}
 C {lab_pin.sym} 340 220 0 1 {name=l30 lab=vdda}
-T {copy into the tail unit} 280 270 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=Mtailunit l=1u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Four copies into four tail units, because ngm drives 240 units of gate in the op-amps and has to settle within the sequencer's bias time.} 280 270 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=Mtailunit l=0.5u w=16u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 190 0 1 {name=l31 lab=ngm}
 C {lab_pin.sym} 620 220 0 0 {name=l32 lab=ngm}
 C {lab_pin.sym} 660 250 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 660 220 0 1 {name=l34 lab=vss}
-T {unit of the op-amps' feed-forward tails} 600 270 0 0 0.18 0.18 {}
+T {units of the op-amps' feed-forward tails} 600 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 220 0 0 {name=Mstartpull l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 190 0 1 {name=l35 lab=vdda}
 C {lab_pin.sym} 940 220 0 0 {name=l36 lab=vss}

@@ -204,12 +204,12 @@ C {lab_pin.sym} 1620 630 0 1 {name=l119 lab=outp}
 C {lab_pin.sym} 1580 660 0 0 {name=l120 lab=inn}
 C {lab_pin.sym} 1620 690 0 1 {name=l121 lab=tailff}
 C {lab_pin.sym} 1620 660 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 660 0 0 {name=M8 l=1u w=32u ng=1 m=60 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 660 0 0 {name=M8 l=0.5u w=16u ng=1 m=60 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 630 0 1 {name=l123 lab=tailff}
 C {lab_pin.sym} 1900 660 0 0 {name=l124 lab=ngm}
 C {lab_pin.sym} 1940 690 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1940 660 0 1 {name=l126 lab=vss}
-T {60 units of the gm-tracking bias, 1 mA at tt} 1880 710 0 0 0.18 0.18 {}
+T {60 units of the gm-tracking bias, 1 mA at tt; short, for little gate load on ngm} 1880 710 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=Rcma w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 850 0 1 {name=l127 lab=outp}
 C {lab_pin.sym} 0 910 0 1 {name=l128 lab=cmsense}
