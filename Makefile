@@ -34,7 +34,7 @@ build/sequencer/sequencer.v build/sequencer/sequencer.spice &: rtl/sequencer.sv 
 	@mkdir -p build/sequencer
 	yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
 
-.PHONY: setup loop probe test modulator crossed
+.PHONY: setup loop probe test modulator crossed swing
 
 setup: $(VENV)/installed
 
@@ -70,3 +70,7 @@ modulator: setup all probe
 	$(WITH_VENV) signoff sim signoff/kimbp.toml modulator --corner tt
 	cp build/signoff/kimbp.sim.modulator/spec/modulator/tt/spectrum.png build/modulator_spectrum.png
 	@echo "spectrum written to build/modulator_spectrum.png"
+
+# resonator f0 and Q against swing, outside CI
+swing: setup all probe
+	@for corner in tt ss_cold; do $(WITH_VENV) signoff sim benches/swing.toml swing --corner $$corner || exit 1; done

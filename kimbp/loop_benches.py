@@ -42,17 +42,23 @@ def alternating(stop, edge=100e-12):
             for name, line in points.items()}
 
 
+def source(name, value):
+    """A bench source's element name: behavioural where its value is an expression in time (v=...)."""
+    return ("b" if value.lstrip().startswith("v=") else "v") + name
+
+
 def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None):
     """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the quantizer's
     preamp as the load on the summing node, bias and pdnet from bench levels. With no decisions given, both
     switches of every DAC are off, where the resonators rest at zero and each DAC's outputs see only its cascodes,
     as the idle output does in operation. Both switches on would join the virtual grounds through the two channels,
-    which no clock of the running loop does, and read each f0 1 to 2% low. decisions gives d and db as sources."""
+    which no clock of the running loop does, and read each f0 1 to 2% low. decisions gives d and db as sources. An
+    input given as v=EXPRESSION is a behavioural source."""
     decisions = decisions or {"d": "0", "db": "0"}
     return "\n".join([
         supplies(ac_supply=ac_supply), bias_block(), tune_sources(code),
-        f"vinp inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
-        f"vinn inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
+        f"{source('inp', inputs[0])} inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
+        f"{source('inn', inputs[1])} inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
         f"vd d_source 0 {decisions['d']}", "rd d_source d 50",
         f"vdb db_source 0 {decisions['db']}", "rdb db_source db 50",
         f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
