@@ -43,6 +43,11 @@ def alternating(stop, edge=100e-12):
             for name, line in points.items()}
 
 
+def source(name, value):
+    """A bench source's element name: behavioural where its value is an expression in time (v=...)."""
+    return ("b" if value.lstrip().startswith("v=") else "v") + name
+
+
 def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None):
     """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the quantizer's
     preamp as the load on the summing node, bias and pdnet from bench levels. With no decisions given, d and db
@@ -50,12 +55,13 @@ def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, d
     ground gets the running loop's average common-mode current and no differential one, and the switches' output
     resistance keeps the two outputs apart. With both switches off, the PMOS halves lifted the virtual grounds 30
     to 80 mV at ss_cold, which starved the bank switches and cut Q. With both fully on, the channels joined the
-    outputs and f0 read 1 to 2% low. decisions gives d and db as sources."""
+    outputs and f0 read 1 to 2% low. decisions gives d and db as sources. An input given as v=EXPRESSION is a
+    behavioural source."""
     decisions = decisions or {"d": BALANCED, "db": BALANCED}
     return "\n".join([
         supplies(ac_supply=ac_supply), bias_block(), tune_sources(code),
-        f"vinp inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
-        f"vinn inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
+        f"{source('inp', inputs[0])} inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
+        f"{source('inn', inputs[1])} inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
         f"vd d_source 0 {decisions['d']}", "rd d_source d 50",
         f"vdb db_source 0 {decisions['db']}", "rdb db_source db 50",
         f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
