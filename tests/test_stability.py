@@ -123,7 +123,7 @@ def test_garbled_records_fail(garble):
         stability.loop_gain(frequency, voltages, currents, "dm")
 
 
-OPAMP = ".subckt opamp_probe inp inn outp outn vcm nbias pd vdda vss outp_drain outn_drain\n.ends\n"
+OPAMP = ".subckt opamp_probe inp inn outp outn vcm nbias ngm pd vdda vss outp_drain outn_drain\n.ends\n"
 
 
 @pytest.mark.parametrize("amplifier, outputs", [("res1_int1", "o1"), ("res1_int2", "o2"),
