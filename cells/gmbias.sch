@@ -70,12 +70,12 @@ C {lab_pin.sym} 1260 220 0 0 {name=l40 lab=core}
 C {lab_pin.sym} 1300 250 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1300 220 0 1 {name=l42 lab=vss}
 T {low once the core conducts} 1240 270 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 220 0 0 {name=Mstartkick l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 220 0 0 {name=Mstartkick l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 190 0 1 {name=l43 lab=mirror}
 C {lab_pin.sym} 1580 220 0 0 {name=l44 lab=sense}
 C {lab_pin.sym} 1620 250 0 1 {name=l45 lab=kick}
 C {lab_pin.sym} 1620 220 0 1 {name=l46 lab=vss}
-T {pulls the mirror on at start-up} 1560 270 0 0 0.18 0.18 {}
+T {Weak on purpose: a strong kick drove the core far past its point, and the transient crawled there at ss_cold.} 1560 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=Mstartgate l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l47 lab=kick}
 C {lab_pin.sym} -20 440 0 0 {name=l48 lab=pdb}
@@ -99,14 +99,22 @@ C {lab_pin.sym} 980 410 0 1 {name=l59 lab=ngm}
 C {lab_pin.sym} 940 440 0 0 {name=l60 lab=pd}
 C {lab_pin.sym} 980 470 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 980 440 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 440 0 0 {name=Cwngm model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1280 410 0 1 {name=l63 lab=ngm}
-C {lab_pin.sym} 1280 470 0 1 {name=l64 lab=vss}
-T {wire to four op-amps} 1240 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 440 0 0 {name=Cwmirror model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 410 0 1 {name=l65 lab=mirror}
+C {sg13g2_pr/cap_cmim.sym} 1280 440 0 0 {name=Cmirror model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 410 0 1 {name=l63 lab=vdda}
+C {lab_pin.sym} 1280 470 0 1 {name=l64 lab=mirror}
+T {holds the mirror gate to vdda} 1240 490 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 440 0 0 {name=Ccore model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 410 0 1 {name=l65 lab=core}
 C {lab_pin.sym} 1600 470 0 1 {name=l66 lab=vss}
-T {wire loads} 1560 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=Cwcore model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 630 0 1 {name=l67 lab=core}
+T {slows the core node at start-up} 1560 490 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=Cwngm model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 0 630 0 1 {name=l67 lab=ngm}
 C {lab_pin.sym} 0 690 0 1 {name=l68 lab=vss}
+T {wire to four op-amps} -40 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 320 660 0 0 {name=Cwmirror model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 320 630 0 1 {name=l69 lab=mirror}
+C {lab_pin.sym} 320 690 0 1 {name=l70 lab=vss}
+T {wire loads} 280 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 640 660 0 0 {name=Cwcore model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 630 0 1 {name=l71 lab=core}
+C {lab_pin.sym} 640 690 0 1 {name=l72 lab=vss}
