@@ -75,7 +75,7 @@ C {lab_pin.sym} 1620 190 0 1 {name=l43 lab=mirror}
 C {lab_pin.sym} 1580 220 0 0 {name=l44 lab=sense}
 C {lab_pin.sym} 1620 250 0 1 {name=l45 lab=kick}
 C {lab_pin.sym} 1620 220 0 1 {name=l46 lab=vss}
-T {Weak on purpose: a strong kick drove the core far past its point, and the transient crawled there at ss_cold.} 1560 270 0 0 0.18 0.18 {}
+T {weak, only leaves the zero state} 1560 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=Mstartgate l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l47 lab=kick}
 C {lab_pin.sym} -20 440 0 0 {name=l48 lab=pdb}
