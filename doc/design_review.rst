@@ -281,3 +281,99 @@ project's terms, with what is fixed and what is open in this tree.
        run's wall time, and the modulator runs in the configuration. The probe cell's bench and the resonator
        lengths are open.
      - a CI run on a clean clone.
+
+Review of the corners work
+--------------------------
+
+The tree after the corners work was reviewed against the specification and the plan by reading its cells, SPICE
+levels, benches, measurement code, pending list and design notes, and by short runs at one corner each, scratch
+decks with Rz shorted, a replay of the ideal loop's decisions into the loop filter, and whole-macro windows for the
+simulator's cost. The table gives each finding in the project's terms, with what this tree fixes and what is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 30 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Q was 36.8 at ss_cold (res2, mid code). Without Rz the loss angle ran from -0.026 to -0.047 rad over the
+       corners, and Rz (0.0009 rad per ohm per resonator) only re-centres that spread, which left an Rz window of
+       53.6 to 59.3 Ohm against the 61.9 Ohm in the tree.
+     - serious
+     - Partly fixed. The feed-forward pair takes its tail from a gm-tracking cell on rppd (``gmbias``), the pair is
+       shorter, the bank switches are narrower, and the benches rest in a state whose common mode matches
+       operation (R10). Q now lies between 41.9 and 233 at the five corners with Rz unchanged. The spread of the
+       loss angle without Rz is still 0.022 rad, against the 0.008 rad aimed at, because the op-amp's lag at 8 MHz
+       comes mostly from its fixed-current two-stage path (design notes, loss angles).
+     - resonator and ringdown benches at every corner; the gm-tracking cell's start-up row ``gm_startup``; the
+       loss-angle table in the design notes; the crossings.
+   * - R10
+     - With d = db = 0 every DAC's PMOS halves push their whole current into the virtual grounds, which lifts them
+       29 to 75 mV above vcm at ss_cold, where the running loop holds 6 to 12 mV. A replay of the ideal loop's
+       decisions showed res2 ringing at 7.73 MHz with Q of 24 to 31 at tt, against 7.995 MHz and Q of 53 at rest.
+     - serious
+     - Partly fixed. The loop-filter benches hold d and db at 0.7 vdd, where both switches of every DAC carry half
+       of its current in saturation. The virtual grounds then sit within 9 mV of vcm at ss_cold and tt, and within
+       4 mV of each other at ff_hot. The swing bench gives f0 and Q against state amplitude. Q around the running trajectory is
+       open.
+     - the resonator, ringdown, trim, psrr and stability benches; ``make swing``.
+   * - R11
+     - function_tt read 59.6 dB where the ideal loop reads 69.3 dB on the same record, because the third harmonic
+       of a tone one bin off fs/4 folds into the band at about -61 dBc.
+     - serious
+     - Partly fixed. The distortion bench reads each op-amp's third harmonic at its -6 dBFS state amplitude, and
+       its row ``distortion_hd3`` asks for 76 dB. The faster op-amp raised the worst figure at tt from 58.3 to 69.1
+       dB. The SNDR budget from the ideal loop to the transistors is open.
+     - distortion bench at every corner; the modulator bench.
+   * - R12
+     - Power-down current of 5.54 uA at ff_hot, 0.80 uA of each op-amp's 1.08 uA through the first-stage clamps.
+     - serious
+     - Fixed for the op-amps. A pdb-gated footer under the first-stage tail cuts the analog supply's share to 2.75
+       uA. The total, with the tune pins counted (R13), is open.
+     - powerdown bench at ff_hot.
+   * - R13
+     - In power-down the tune pins carry current that idd_ua left out, because the bank switches hold their gates
+       at vdda over a loop filter at vss.
+     - serious
+     - Partly fixed. The powerdown bench counts the tune pins' current as supply current and prints it as
+       ``idd_tune_ua``. Gating the tune bits with pd is open.
+     - powerdown bench at ff_hot.
+   * - R14
+     - The nominal psrr row reads numerical residue, and 3 of the 30 samples read below 40 dB.
+     - serious
+     - Open. The balanced rest state of R10 now carries the DAC switches' common mode as in operation; the supply
+       path (the DACs' PMOS half-sources and vcm) is not mended yet.
+     - psrr bench at every corner and 30 samples.
+   * - R15
+     - Q moves with the bias, yet the reference current is an ideal 20 uA everywhere and no bench runs Q or decay
+       on mismatch samples.
+     - moderate
+     - ``make robustness`` runs the resonator and ringdown benches at iref of 18 and 22 uA and on mismatch samples
+       at ss_cold and ff_hot, outside CI; the results are in the design notes.
+     - ``make robustness``.
+   * - R16
+     - Stability was judged at mid code only, DAC3 and DAC4 were simulated with a fractional m, and the noise
+       estimate held one decision with res2 at its rails.
+     - moderate
+     - Fixed. The stability bench breaks every op-amp at codes 0, 128, the corner's code and 255 and prints its
+       unity-gain frequency and loaded DC gain. The half units are a half-width cell (``dac_half``). The noise deck
+       rests in the balanced state and integrates the input-referred density itself, because ngspice's own
+       integrated total of the kit's transistors changes with the number of points.
+     - stability and noise benches at every corner; ``tests/test_stability.py``, ``tests/test_noise.py``,
+       ``tests/test_loop.py``.
+   * - R17
+     - CI took 101 to 119 minutes on 8 cores, and signoff queued the modulator record late.
+     - serious
+     - Partly fixed. The locked rows now name the longest benches first, so the modulator starts first. The function
+       record in the wakeup transient and a leaner sequencer are open.
+     - CI wall time and CPU total printed by ``.ci/run``.
+   * - R18
+     - chgtol 3e-15 costs 1.28 times the iterations, bypass does nothing for OSDI, and a changed model card gave
+       1.24 times but changes the kit's models.
+     - moderate
+     - None. The kit's model cards stay, and chgtol stays where a run needs it.
+     - none

@@ -5,15 +5,15 @@ from pathlib import Path
 
 import pytest
 
+from kimbp.benches.noise import BAND
+
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 
 
 def band_lines():
-    """The deck's lines that turn the noise spectrum into the band's figures."""
-    lines = (ROOT / "benches/noise.sp").read_text().splitlines()
-    start = lines.index("setplot noise1")
-    return lines[start:lines.index(".endc")]
+    """The bench's lines that turn the noise spectrum into the band's figures."""
+    return BAND.splitlines()
 
 
 def run(tmp_path, circuit):
