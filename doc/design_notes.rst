@@ -97,6 +97,32 @@ Power-down leak of 118 uA
    0.6 V of drive, which choked the loop and latched the output at 1.02 V. Fix: a PMOS switch at the source of
    the common-mode mirror, gated by pd.
 
+Excess phase that moved with temperature and code
+   In the first cut each resonator lagged 0.026 to 0.047 rad without Rz over the corners, and the 61.9 Ohm lead
+   resistor held Q at 36.8 at ss_cold, mid code. The unity-gain frequency in place was 173 to 263 MHz: 2.7 pF of
+   bank switches and 1.3 pF of op-amp input sat on each virtual ground beside 8.3 pF, and the feed-forward pair
+   ran on a fixed 20 uA reference. Fix, in part: the feed-forward pair is 160 um at 0.4 um (240 um at 0.8 um
+   before, 0.97 pF of gate), its tail is 60 units of a gm-tracking cell on rppd (``gmbias``, 0.675 mA a side at
+   tt), the output devices carry 1.27 mA a side so that the sink keeps some current at ff_hot, where the tail
+   reaches 1.1 mA a side, and the bank switches are narrower (capacitor bank). Q now lies between 41.9 and 233 at
+   the five corners with Rz unchanged (resonator bench, schematic). The loss angle without Rz still spreads 0.022
+   rad (table below): the lag at 8 MHz comes mostly from the fixed-current two-stage path, which slows when hot,
+   and from the parasitic part of the load, which does not scale with the bank and so makes the lag follow f0
+   across codes, while the lead of Rz with its bank does not.
+
+A faster first stage stalled the transient at ss_cold
+   Twice the first-stage current (400 uA tail, load devices twice as wide) raised the worst third harmonic at tt
+   from 69.1 to 72.2 dB and cut the lag, so that Rz fell to 42 Ohm for Q of 58 to 253 at four corners. At ss_cold
+   every trim run after the first failed Newton from the nodesets with NaN, and the transient that followed
+   crawled past the bench's time limit, and the start-up deck stopped on a too small timestep at 1.02 us. The same
+   decks with the 200 uA first stage run at every corner, so the first stage stays at 200 uA.
+
+Power-down current through the first-stage clamps
+   At ff_hot each op-amp drew about 1.08 uA in power-down, 0.80 uA of it through the clamps that tie the first
+   stage's outputs to vdda, across the cascodes and out through the tail. Fix: a pdb-gated NMOS footer of 40 um
+   under the first-stage tail, which drops about 2.8 mV in operation at ss_cold. vdda then carries 2.75 uA at
+   ff_hot in all (powerdown bench, schematic), and the tune pins 1.95 uA more (Power-down under Whole macro).
+
 Capacitor bank
 --------------
 
@@ -108,6 +134,16 @@ Virtual-ground parasitic of 4.5 pF
    With 0.4 um switches the feedback factor at high frequency fell to 0.66. Fix: 0.2 um switches with the shared
    drain on the virtual-ground side, which halves Ron times Cgate; about 2.7 pF remains at mid code, and it
    holds the op-amp's unity-gain frequency in its integrator to 173 to 263 MHz.
+
+Bank switches that load the virtual ground more than they lead
+   An on switch's channel and junction capacitance, which sits on the virtual ground, is set by its Ron: the
+   product Ron Con of an sg13_lv_nmos at 0.2 um with its source at vdda/2 is 37 ps at ss_cold, 26 ps at ss_hot and
+   13 ps at tt (a single-device study deck). With each unit's Ron Cunit held to 30 ps, the on switches carried
+   about as much capacitance as the units they switched. Fix: coarse switches of 36 um and fine ones of 5 um in
+   place of 88 um and 12 um, about 100 ps of Ron Cunit at ss_cold. The lead that the switches add is at most
+   ω Ron Cunit times the switched share of C, about 0.002 rad per integrator at ss_cold and code 255. With the
+   faster feed-forward pair, this took the unity-gain frequency in place at ss_hot and mid code from 185 MHz to
+   334 MHz (stability bench, before the gm-tracking bias).
 
 Quantizer and DAC
 -----------------
@@ -184,6 +220,101 @@ Noise notch above the band
    does in operation. The trim bench checks that state against each resonator's ring with alternating decisions at
    every corner's code. The tt code moved from 89 to 100, and the modulator record read 59.4 dB (modulator bench
    through signoff sim, schematic) with its noise minimum in the band.
+
+Loss angles
+-----------
+
+Each resonator's loss angle is 1/Q at its own f0, and each integrator's share is read from the phase of its
+transfer in place: int2's from its output over int1's output, less 90 deg, and int1's as the rest. A positive angle
+is loss and a negative one is excess phase. The runs are the resonator bench's AC deck at each corner (schematic,
+balanced rest state), once as built and once with each Rz replaced by a short, in a study copy outside the
+configuration. Rz adds 0.049 to 0.054 rad to each resonator at every corner and code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Q, res1 and res2
+     - Loss angle with Rz, res1 and res2 (rad)
+     - Without Rz, res1 and res2
+     - Without Rz, res1 int1 and int2
+     - Without Rz, res2 int1 and int2
+   * - ss_cold
+     - 128
+     - 43.1, 41.9
+     - +0.0232, +0.0239
+     - -0.0284, -0.0273
+     - -0.0128, -0.0156
+     - -0.0129, -0.0144
+   * - ss_cold
+     - 19, trimmed
+     - 66.6, 64.1
+     - +0.0150, +0.0156
+     - -0.0378, -0.0365
+     - -0.0174, -0.0205
+     - -0.0175, -0.0190
+   * - ss_hot
+     - 128
+     - 68.3, 65.3
+     - +0.0147, +0.0153
+     - -0.0368, -0.0352
+     - -0.0162, -0.0206
+     - -0.0161, -0.0191
+   * - ss_hot
+     - 8, trimmed
+     - 215.8, 233.1
+     - +0.0046, +0.0043
+     - -0.0490, -0.0471
+     - -0.0220, -0.0270
+     - -0.0220, -0.0251
+   * - ff_cold
+     - 128
+     - 58.0, 55.6
+     - +0.0172, +0.0180
+     - -0.0346, -0.0332
+     - -0.0154, -0.0192
+     - -0.0154, -0.0178
+   * - ff_cold
+     - 217, trimmed
+     - 46.9, 45.3
+     - +0.0213, +0.0221
+     - -0.0296, -0.0283
+     - -0.0130, -0.0165
+     - -0.0130, -0.0153
+   * - ff_hot
+     - 128
+     - 157.9, 150.0
+     - +0.0063, +0.0067
+     - -0.0456, -0.0435
+     - -0.0199, -0.0257
+     - -0.0197, -0.0238
+   * - ff_hot
+     - 202, trimmed
+     - 94.3, 87.7
+     - +0.0106, +0.0114
+     - -0.0400, -0.0381
+     - -0.0173, -0.0228
+     - -0.0171, -0.0210
+   * - tt
+     - 128
+     - 60.8, 58.3
+     - +0.0165, +0.0172
+     - -0.0352, -0.0338
+     - -0.0156, -0.0195
+     - -0.0156, -0.0181
+   * - tt
+     - 99, trimmed
+     - 68.7, 65.6
+     - +0.0146, +0.0152
+     - -0.0373, -0.0358
+     - -0.0166, -0.0207
+     - -0.0166, -0.0192
+
+Without Rz the resonators lag 0.027 to 0.049 rad, a spread of 0.022 rad against the 0.008 rad aimed at. At the
+trimmed codes the hot corners lag 0.010 to 0.011 rad more than the cold ones, and at each corner the lag follows
+f0 from code to code: at mid code f0 lies 21 to 22% below 8 MHz at the slow corners and 15 to 17% above it at the fast ones.
+
 
 Crossed corners
 ---------------
