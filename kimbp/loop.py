@@ -10,7 +10,7 @@ one and two op-amp resonators, section 4.2, and its appendix B.3):
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -55,11 +55,14 @@ class Loop:
     b: float = 1.0
     g: tuple = (G, G)
     integrator: float = A
+    quality: float = np.inf
 
     def matrices(self):
-        """State matrix over x1..x4 and the columns for u and y."""
+        """State matrix over x1..x4 and the columns for u and y. A finite quality gives each integrator the same
+        leak, so that each resonator's poles sit at -f0 pi/(2 Q) +- j 2 pi f0 with f0 = fs/4."""
         gain = self.integrator
         state = gain * np.array([[0, -self.g[0], 0, 0], [1, 0, 0, 0], [0, 1, 0, -self.g[1]], [0, 0, 1, 0]], float)
+        state -= np.pi / (4 * self.quality) * np.eye(4)
         feedback = -gain * np.asarray(self.a[:4], float)
         drive = gain * np.array([self.b, 0, 0, 0])
         return state, drive, feedback
@@ -221,6 +224,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="synthesise and scale the kimbp loop")
     parser.add_argument("--write", help="SPICE parameter file to write")
     parser.add_argument("--count", type=int, default=16384)
+    parser.add_argument("--quality", type=float, nargs="*", default=[], help="resonator Q values for the budget")
     options = parser.parse_args(argv)
 
     a = synthesize()
@@ -239,6 +243,9 @@ def main(argv=None):
     for level, result in zip(levels, results):
         print(f"level {level:+.0f} dBFS  sqnr {result:.1f} dB")
     print(f"peak_sqnr_db = {results.max():.2f}")
+    for quality in options.quality:
+        lossy = sweep(replace(circuit.loop, quality=quality), levels, options.count)
+        print(f"peak_sqnr_q{quality:g}_db = {lossy.max():.2f}")
     volts = peaks(circuit.loop, count=options.count) * np.array([k1, k1, k3, k3])
     for index, value in enumerate(volts, 1):
         print(f"int{index}_peak_v = {value:.3f}")

@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -73,3 +74,20 @@ def test_dac_instances_add_up_to_the_sizes():
         assert len(full) == 1 and full[0][-2:] == ["dac", f"m={{floor(abs({name}_units))}}"]
         assert all(words[-2:] == ["dac_half", "m=1"] and words[1:-2] == full[0][1:-2] for words in halves)
         assert int(size) + len(halves) / 2 == size
+
+
+def test_finite_quality_places_the_resonator_poles():
+    for quality in (40.0, 160.0):
+        state, _, _ = loop.Loop(np.zeros(5), quality=quality).matrices()
+        for block in (state[:2, :2], state[2:, 2:]):
+            pole = np.linalg.eigvals(block)[0]
+            assert abs(pole.imag) == pytest.approx(np.pi / 2, rel=1e-9)
+            assert abs(pole.imag) / (2 * -pole.real) == pytest.approx(quality, rel=1e-9)
+
+
+def test_finite_quality_costs_sqnr(design):
+    _, circuit, _ = design
+    ideal = loop.sweep(circuit.loop, [-3.0], 16384)[0]
+    # a nearly lossless loop takes another trajectory, which moves one level's figure by a few tenths of a dB
+    assert loop.sweep(replace(circuit.loop, quality=1e9), [-3.0], 16384)[0] == pytest.approx(ideal, abs=0.5)
+    assert loop.sweep(replace(circuit.loop, quality=20.0), [-3.0], 16384)[0] < ideal - 3
