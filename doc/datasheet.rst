@@ -90,8 +90,9 @@ Limitations
 The op-amps reach a unity-gain frequency of 173 to 263 MHz in their integrators, below the 1 GHz that the
 plan budgeted, so the lead resistors carry more of the phase correction and Q varies more with f0 over the code.
 The resonators' Q is measured with both switches of every DAC off. With the DACs' decisions alternating every
-clock, which switches them at twice f0, res2's ring grows at every corner (trim bench); the resonators' loss in
-the running loop is not measured yet. Supply rejection is measured at rest, with both switches of every DAC off,
+clock, which switches them at twice f0, res2's ring grows at every corner (trim bench). Around the trajectory of
+the ideal loop's decisions at -6 dBFS, replayed open loop, Q reads 6 to 15% above rest at tt and ss_cold
+(resonator bench); the ring-down is measured at rest only. Supply rejection is measured at rest, with both switches of every DAC off,
 where the supply reaches the differential output only through mismatch; the DAC tails' ripple, which the
 decisions steer in the running loop, is absent there, and the running-loop check is not built yet. At crossings of
 the operating ranges outside the five corners, Q falls to 32 with wcs passives, res2 oscillates at mid code at ff,

@@ -46,8 +46,46 @@ Resonators pumped by alternating decisions
    moved res1's Q from 80 to 128 with its f0 within 0.01%. res2's ring grows in that state (negative Q in the trim
    bench at every corner), while its AC response with both switches off gives a Q of 37 to 111. The running loop's
    decisions are neither alternating nor held, so which of the two it sees is not known. The ring therefore serves
-   only as a check on f0, and Q and the ring-down are taken with both switches off. Open: the resonators' loss in
-   the running loop.
+   only as a check on f0, and Q and the ring-down are taken with both switches off. The resonator bench now also
+   measures Q around the running loop's trajectory (next entry).
+
+Resonators around the running trajectory
+   In the running loop the op-amps carry the signal and the DACs' pulses and can compress, so the q row is judged
+   on the lower of two states, at rest and around the running trajectory. The resonator bench replays
+   the ideal loop's DAC levels for a -6 dBFS tone on bin 257 of 1024 into the loop filter at the corner's code, with
+   the same tone at its input. The levels reach d and db 1.5 clocks after each sampling edge with 100 ps edges,
+   through a pair of the quantizer's output inverters loaded by its sense inverters and the dout buffer. A second
+   run adds a 28 ns pulse to the input and a third one through 12 kOhm into res2's first virtual grounds. Each
+   kicked record less the base record leaves the kicked ring around the trajectory, and a ring fit from 30 ns after
+   the kick to 1.5 us gives f0 and Q. At rest, the same fit on a kicked free ring (tt, code 99) reads Q 70.9 for
+   res1 and 66.9 for res2, within 3% of the AC figures.
+
+   .. list-table:: Q at the corner's code, at rest (AC fit) and around the trajectory (resonator bench, schematic)
+      :header-rows: 1
+
+      * - Corner, code
+        - res1 at rest
+        - res1 replayed
+        - res2 at rest
+        - res2 replayed
+      * - tt, 99
+        - 68.71
+        - 72.78 at 8.0164 MHz
+        - 65.61
+        - 75.73 at 7.9801 MHz
+      * - ss_cold, 19
+        - 66.56
+        - 70.28 at 8.0088 MHz
+        - 64.12
+        - 67.98 at 7.9798 MHz
+
+   In this tree the running state raises Q by 6 to 15% rather than compressing it, and the q row stays on the rest
+   figure at mid code. The replay runs open loop, so the circuit's own f0, Q and DAC currents let it drift from the
+   ideal loop's trajectory. At tt res2's output grows from the ideal 0.16 V peak to 0.39 V by 1.5 us and 0.6 V by
+   2 us, where its compression modulates the kicked ring; at ss_cold it stays within 0.17 V. The record therefore
+   stops at 1.5 us. The ring-down row stays at rest: its 3 us gap needs records of about 4.5 us, three of which take
+   about 6 CPU-minutes a corner, and the open-loop trajectory has drifted by then. The replay's four runs took 223 s
+   at tt and 227 s at ss_cold, with the two corners running at once.
 
 Supply rejection in a state the loop never holds
    The psrr bench held every DAC at one decision. There res2 sits at its rails and res1 detunes (design review,

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from kimbp import loop, response
+from kimbp import loop, loop_benches, response
 from kimbp.spectrum import MeasurementError
 
 
@@ -30,6 +30,23 @@ def test_levels_are_the_decisions_two_clocks_late(model):
     assert list(levels[:2]) == [1.0, -1.0]
     assert np.array_equal(levels[2:], decisions[:198])
     assert set(np.unique(levels)) == {-1.0, 1.0}
+
+
+def pwl_level(source, moment):
+    values = [float(word) if word != "{vdd}" else 1.0 for word in re.findall(r"[-+0-9.e]+|\{vdd\}", source[4:])]
+    times, levels = values[0::2], values[1::2]
+    return np.interp(moment, times, levels)
+
+
+def test_drivers_invert_the_levels_from_both_high():
+    levels = [1, -1, -1, 1, 1, 1, -1]
+    sources = loop_benches.driver_inputs(levels)
+    period = loop_benches.PERIOD
+    assert pwl_level(sources["d"], 0.0) == 0 and pwl_level(sources["db"], 0.0) == 0
+    for index, level in enumerate(levels):
+        moment = (index + 0.5) * period
+        assert pwl_level(sources["d"], moment) == (0 if level > 0 else 1)
+        assert pwl_level(sources["db"], moment) == (1 if level > 0 else 0)
 
 
 def trajectory(time):
