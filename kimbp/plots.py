@@ -28,7 +28,7 @@ def resonator_plot(folder, target):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
     axes.legend(fontsize=7)
-    axes.set_title("kimbp resonators at tt, trimmed code, DAC switches off, schematic, resonator bench", fontsize=8)
+    axes.set_title("kimbp resonators at tt, trimmed code, DAC switches half on, schematic, resonator bench", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
 
