@@ -14,7 +14,10 @@ edge and scaled so that every integrator stays within 0.46 V differential at -3 
 A preamp and a StrongARM latch sample the summing node on the rising edge of clk, an SR latch holds the decision,
 and two flip-flops on the falling edges retime it. The decision drives four current-steering DACs made of 5 uA
 units: DAC1, DAC3 and DAC4 into the virtual grounds of int1, int3 and int4, DAC5 into the quantizer's summing
-node. Every bias current is mirrored from the 20 uA reference at iref; the macro has no self-biased cell.
+node. Every bias current is mirrored from the 20 uA reference at iref, except the op-amps' feed-forward tails.
+These are set by a self-biased cell whose gm follows the kit's rppd, so that the op-amps' speed follows the
+resistors over process and temperature; its start-up from power-up and from pd release is shown at every corner
+(startup bench).
 
 Element values
 --------------

@@ -354,6 +354,58 @@ trimmed codes the hot corners lag 0.010 to 0.011 rad more than the cold ones, an
 f0 from code to code: at mid code f0 lies 21 to 22% below 8 MHz at the slow corners and 15 to 17% above it at the fast ones.
 
 
+Design targets of the rebuilt op-amp
+-------------------------------------
+
+The rows of the specification are judged in CI. The plan set tighter targets for the rebuilt op-amp and
+integrator, and the table gives the best figure of this tree against each (schematic, CI run of the tree named in
+the README unless stated), what limits it, and the attempts made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 20 25 25
+
+   * - Target
+     - Aim
+     - Best figure
+     - Limited by
+     - Attempts
+   * - Unity-gain frequency in place at ss_hot, every code
+     - at least 500 MHz
+     - 257 MHz (res2 int2 at code 255; 324 MHz at tt)
+     - The on bank switches' channel capacitance on the virtual ground, and the output devices' drain
+       capacitance, against the feed-forward current that the power allows.
+     - A shorter feed-forward pair (185 to 200 MHz at mid code), narrower bank switches with a 1.2 mA
+       feed-forward tail (334 MHz at mid code), the gm-tracking tail at 0.675 mA a side at tt (257 MHz at code
+       255).
+   * - Loss-angle spread without Rz, five corners, mid and trimmed code
+     - at most 0.008 rad
+     - 0.022 rad (loss angles above)
+     - The lag of the fixed-current two-stage path, which grows when hot, and the fixed part of the load, which
+       makes the lag follow f0 across codes.
+     - The gm-tracking feed-forward tail, a faster feed-forward pair (both shifted the spread rather than
+       narrowing it), and twice the first-stage current, which cut the lag but stalled the ss_cold transients
+       and was withdrawn.
+   * - Q at every corner, mid and trimmed code
+     - 55 to 250
+     - 41.9 to 233 at rest
+     - The spread above.
+     - As above, with Rz kept at 61.9 Ohm, which centres the spread in the window of the q and no_oscillation
+       rows.
+   * - Third harmonic at the -6 dBFS state amplitudes
+     - at least 76 dB down
+     - 58.2 dB at ss_hot, 69.1 dB at tt, 78.9 dB at ff_cold (distortion bench, mid code, where o1 is driven up
+       to 46% above its target)
+     - The output stage's nonlinearity, held down only by the loop gain at 24 MHz; the hot corners are worse
+       for reasons not analysed yet.
+     - The rebuilt op-amp (58.3 to 69.1 dB at tt), a narrower feed-forward pair (70.3 dB), twice the
+       first-stage current (72.2 dB, withdrawn).
+   * - In-band thermal noise referred to the input, estimate from .noise
+     - at most -74 dBFS
+     - -71.1 dBFS at ss_hot, -72.6 dBFS at tt, -74.1 dBFS at ff_cold (noise bench at the corner's code)
+     - The resistors' and op-amps' noise at R = 5 kOhm.
+     - None yet in this tree; the figure is first read at the corner's own code here.
+
 Crossed corners
 ---------------
 
