@@ -34,7 +34,7 @@ build/sequencer/sequencer.v build/sequencer/sequencer.spice &: rtl/sequencer.sv 
 	@mkdir -p build/sequencer
 	yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
 
-.PHONY: setup loop probe test modulator crossed swing
+.PHONY: setup loop probe test modulator crossed robustness swing
 
 setup: $(VENV)/installed
 
@@ -60,11 +60,26 @@ test: setup all probe
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(WITH_VENV) signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossings of the operating ranges, outside CI
-CROSSINGS := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
+CROSSINGS := ss_cold_high,ff_hot_low,ff_passives_wcs,ss_passives_bcs
+JOBS ?= 3
 
+# Every run goes on after a failing one, so that each crossing is recorded, and the target fails at the end.
 crossed: setup all probe
-	@for corner in $(CROSSINGS); do for bench in trim resonator ringdown stability wakeup; do \
-		$(WITH_VENV) signoff sim benches/crossed_corners.toml $$bench --corner $$corner; done; done
+	@status=0; \
+	$(WITH_VENV) signoff sim benches/crossed_corners.toml trim resonator ringdown stability startup \
+		--corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossed || status=1; \
+	$(WITH_VENV) signoff sim benches/crossed_corners.toml wakeup --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/signoff/crossed_wakeup || status=1; \
+	exit $$status
+
+# resonator and ring-down at 18 and 22 uA of reference current and on the mismatch samples, outside CI
+robustness: setup all probe
+	@status=0; \
+	$(WITH_VENV) signoff sim benches/robustness.toml resonator ringdown --corner tt_iref_low,tt_iref_high \
+		-j $(JOBS) --out build/signoff/robustness_iref || status=1; \
+	$(WITH_VENV) signoff sim benches/robustness.toml resonator ringdown --corner ss_cold,ff_hot --samples 30 \
+		-j $(JOBS) --out build/signoff/robustness_mismatch || status=1; \
+	exit $$status
 
 modulator: setup all probe
 	$(WITH_VENV) signoff sim signoff/kimbp.toml modulator --corner tt

@@ -74,10 +74,22 @@ def tune_sources(code):
     return "\n".join(lines)
 
 
+def reference_current():
+    """The bench's reference current in amperes: 20 uA, or a corner's iref parameter (SIGNOFF_IREF)."""
+    value = os.environ.get("SIGNOFF_IREF", "20e-6")
+    try:
+        current = float(value)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_IREF is {value!r}, not a current in amperes") from None
+    if not 1e-6 <= current <= 100e-6:
+        raise SimulationError(f"SIGNOFF_IREF is {value}, outside 1 to 100 uA")
+    return current
+
+
 def supplies(digital=False, pd=0.0, ac_supply=0.0):
-    """vdda (and vddd) through 0.2 Ohm, iref 20 uA from a 100 kOhm-backed source, pd through 50 Ohm."""
+    """vdda (and vddd) through 0.2 Ohm, iref from a 10 MOhm-backed source, pd through 50 Ohm."""
     lines = [f"vsupply vdda_source 0 dc {{vdd}} ac {ac_supply}", "rsupply vdda_source vdda 0.2",
-             "iref 0 iref_pin dc 20u", "riref iref_pin 0 10meg"]
+             f"iref 0 iref_pin dc {reference_current():.6g}", "riref iref_pin 0 10meg"]
     if digital:
         lines += ["vdigital vddd_source 0 {vddd}", "rdigital vddd_source vddd 0.2"]
     return "\n".join(lines)
