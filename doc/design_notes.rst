@@ -185,15 +185,21 @@ Noise notch above the band
    every corner's code. The tt code moved from 89 to 100, and the modulator record read 59.4 dB (modulator bench
    through signoff sim, schematic) with its noise minimum in the band.
 
-Crossed corners
----------------
+Crossed corners, bias and mismatch
+----------------------------------
 
-Each block's shortest bench ran once outside CI at four crossings of the specification's ranges (``signoff sim``
-of ``benches/crossed_corners.toml``, which adds them to the locked corners, as ``make crossed`` runs it, schematic). Resonators and op-amps are
-judged by the trim, resonator, ring-down and stability benches, and the quantizer, DACs and sequencer by the wakeup
-bench.
+The loop-filter benches, the op-amp's stability bench and the start-up deck ran outside CI at four crossings of the
+specification's ranges, which ``benches/crossed_corners.toml`` adds to the locked corners (``make crossed``). The
+resonator and ring-down benches also ran at tt with the bench's reference current 10% off its 20 uA and on the
+mismatch samples at ss_cold and ff_hot (``make robustness`` through ``benches/robustness.toml``). Every figure is
+from ``signoff sim`` on the schematic, with both switches of every DAC at 0.7 vdd. Q is the lowest of the two
+resonators at mid code and at the corner's own code, and the decay ratio the highest. Code and tuning are the trim
+bench's, Q the resonator bench's, the decay ratio the ring-down bench's and the wake-up time the wakeup bench's. The
+stability bench gives the lowest phase margin, the lowest differential unity-gain frequency and the range of DC
+gain over the four op-amps at codes 0, 128, 255 and the corner's own. Start-up is the start-up deck's lower voltage
+across the gm-tracking bias's degeneration resistor, after power-up and after pd release.
 
-.. list-table::
+.. list-table:: Crossings
    :header-rows: 1
 
    * - Crossing
@@ -202,43 +208,92 @@ bench.
      - Q, lowest
      - Decay ratio
      - Phase margin, dm and cm
+     - fu, lowest
+     - DC gain
+     - Start-up
      - Wake-up
    * - ss, -20 C, 1.32 V, passives wcs
      - 20
-     - 0.11%
-     - 32.2 (missed)
-     - 0.166
-     - 61.3 and 88.4 deg
-     - 1.28 us
+     - 0.14%
+     - 35.3, res2 at mid code (missed), 44.3 at code 20
+     - 0.189
+     - 75.5 and 86.3 deg
+     - 322 MHz
+     - 56.6 to 63.4 dB
+     - 60.9 mV
+     - 1.18 us
    * - ff, 85 C, 1.08 V, passives bcs
-     - 202
-     - 0.18%
-     - 172
-     - 1.004 (missed)
-     - 66.2 and 71.3 deg
-     - 1.23 us
+     - 200
+     - 0.19%
+     - -3983, res2 at mid code (missed), 188 at code 200
+     - 1.13, res1 at mid code (missed), 0.684 at code 200
+     - 92.4 and 71.9 deg
+     - 321 MHz
+     - 49.8 to 56.6 dB
+     - 82.8 mV
+     - not run
    * - ff, 27 C, 1.2 V, passives wcs
      - 14
-     - 0.12%
-     - 33.5 (missed)
-     - 0.180
-     - 61.5 and 89.8 deg
-     - 1.22 us
+     - 0.21%
+     - 37.8, res2 at mid code (missed), 50.5 at code 14
+     - 0.235
+     - 81.2 and 92.2 deg
+     - 331 MHz
+     - 54.1 to 60.1 dB
+     - 74.0 mV
+     - not run
    * - ss, 27 C, 1.2 V, passives bcs
-     - none
-     - failed
-     - failed
-     - failed
-     - 65.5 and 73.3 deg (res1 int1), then past 15 minutes
+     - 211
+     - 0.15%
+     - 104, res2 at code 211
+     - 0.724
+     - 87.7 and 79.0 deg
+     - 316 MHz
+     - 53.1 to 60.9 dB
+     - 66.9 mV
      - not run
 
-Q below 40 with wcs passives, as at the locked ss_cold corner, and res2 oscillating at mid code at ff, 85 C and
-1.08 V, are the narrow Rz window of the design review's R4, which these crossings widen. With ss transistors and
-bcs passives the trim search stops: at code 0 both resonators sit near 12 MHz with negative Q, above the 4 to 12
-MHz sweep, and the coarse step cannot be measured. There the stability bench's Newton failed from the nodesets,
-and the transient operating points that followed took it past its 15 minutes after the first op-amp. These cases
-stand open with R4 and are listed under
-``crossed_corners`` in ``signoff/pending``; the locked corners are unchanged.
+.. list-table:: Reference current and mismatch
+   :header-rows: 1
+
+   * - Case
+     - Code
+     - Q, lowest
+     - Decay ratio, highest
+   * - tt, 20 uA
+     - 99
+     - 58.3, res2 at mid code
+     - 0.332, res1 at code 99
+   * - tt, 18 uA
+     - 99
+     - 69.5, res2 at mid code
+     - 0.414, res1 at code 99
+   * - tt, 22 uA
+     - 100
+     - 51.3, res2 at mid code
+     - 0.275, res1 at code 100
+   * - ss_cold, 30 samples
+     - 15 to 19
+     - 39.3, sample 15, res2 at mid code (missed), 4 samples below 40
+     - not run
+   * - ff_hot, 30 samples (resonator), 17 samples (ring-down, stopped in sample 18 after 58 minutes on two cores)
+     - 200 to 202
+     - 76.9, sample 15, res2 at code 200
+     - 0.650, sample 16, res1 at mid code
+
+Every crossing trims within 0.21%, every op-amp keeps at least 71.9 deg of margin in either mode, and the
+gm-tracking bias starts at each crossing. What fails is the resonators at mid code. With wcs passives mid code sits
+near 6.3 MHz, where Q reads 35.3 with ss transistors at -20 C and 1.32 V and 37.8 with ff transistors at 27 C,
+against 41.9 at the locked ss_cold corner, while at the corner's own code the same resonators read 44.3 and 50.5.
+With ff transistors at 85 C, 1.08 V and bcs passives mid code sits near 9.1 MHz, where res1 grows after the kick
+(decay ratio 1.13), res2 decays too slowly (0.975) and the AC fit gives res2 a negative Q. At that crossing's own
+code both decay (0.684). In the earlier design, with both switches of every DAC off, Q at the first crossing read
+32.2, res2 at the second grew by 1.004, and the trim search stopped at the fourth, which now trims to code 211. The
+reference current moves Q at tt from 69.5 at 18 uA to 51.3 at 22 uA, and the decay ratio from 0.414 to 0.275, so a
+low iref leaves the resonators less damped. The mismatch samples at ss_cold spread the lowest Q from 39.3 to 44.7
+about the nominal 41.9, and 4 of the 30 samples miss 40 at mid code. At ff_hot the samples stay at least 76.9 in Q
+and at most 0.650 in decay ratio against a nominal 0.566, so mismatch brings no sample there near oscillation. The
+wakeup bench has run at the first crossing only, and not yet at the other three.
 
 Simulation
 ----------
