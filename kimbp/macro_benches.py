@@ -20,7 +20,7 @@ FULL_SCALE = 0.5
 # throw those nodes to hundreds of volts, where the kit's PSP model, which has no limiting, overflows and the run
 # stops.
 RELTOL = "1e-3"
-SOLVER = "klu trtol=15 chgtol=3e-15"
+SOLVER = "klu trtol=15 chgtol={chgtol}"
 OUTPUTS = ("o1", "o2", "o3", "o4")
 
 
@@ -49,8 +49,8 @@ def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0):
     ])
 
 
-def run(sim, name, deck, minutes):
-    return sim.run(name, deck, minutes=minutes, reltol=RELTOL, extra=SOLVER)
+def run(sim, name, deck, minutes, chgtol="3e-15"):
+    return sim.run(name, deck, minutes=minutes, reltol=RELTOL, extra=SOLVER.format(chgtol=chgtol))
 
 
 class Record:
