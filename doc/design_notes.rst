@@ -589,6 +589,13 @@ Timestep too small in the whole macro
    With both, the tt window gives the same 35 decisions as the reference on 93 points per clock, in the same 250 s
    as without the loads.
 
+   After the op-amp rebuild, with DAC3 and DAC4 each ending in a half-width cell, the ss_hot wakeup deck of the
+   CI run stopped on a too small timestep at 1.377 us (chgtol 3e-15), and a copy of it did the same. Copies
+   with the half units as a fractional m, with 1 fF wire loads on the DACs' internal nodes, with the gm-tracking
+   cell's earlier start-up devices, or with chgtol 1e-15 each ran past that instant. The wakeup bench therefore
+   runs at chgtol 1e-15, at 132 time points a clock against 101 (the study above); the modulator bench
+   keeps 3e-15, on which its CI record ran through.
+
 Wakeup record shortened
    The wakeup bench ran 18.5 us and took its settled envelope over the last 8 us, which cost about 40 minutes a
    corner at chgtol 3e-15. On the ss_hot run of 16.5 us the wake-up read 1.2625 us with the settled value over the

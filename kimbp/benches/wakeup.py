@@ -18,7 +18,7 @@ def main():
     code = trimmed_code(sim)[0]
     timer = Timer()
     # The ss_hot deck stopped on a too small timestep at 1.38 us with chgtol 3e-15 once DAC3 and DAC4 ended in
-    # half-width cells, and runs through with 1e-15, at about 1.7 times the time points.
+    # half-width cells, and runs through with 1e-15, at about 1.3 times the time points.
     run(sim, "wakeup", macro_deck(code, 8e6, -6.0, RELEASE, STOP, "wakeup"), minutes=80, chgtol="1e-15")
     record = Record(sim, "wakeup")
     release = record.release()
