@@ -73,34 +73,36 @@ Characterisation
 ----------------
 
 The figures against the specification, with the run that made each, are in the Results table of the README. The
-resonators' responses at tt, at the code that the trim search chose, with both switches of every DAC off, are below
-(schematic, from ``signoff sim`` of the resonator bench; the plot is written by ``python3 -m kimbp.plots``).
+resonators' responses at tt, at the code that the trim search chose, in the balanced rest state (both switches of
+every DAC half on), are below (schematic, from the resonator bench of the CI run of commit fe4d026; the plot is
+written by ``python3 -m kimbp.plots``).
 
 .. image:: resonator_tt.png
 
-The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, plot
-written by the modulator bench in the CI run of commit ebebe88). Its SNDR is 59.6 dB against the 56 dB of the
-specification, and the macro draws 11.9 mW from both supplies while converting (same run).
+The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below, from the first cut's
+op-amp (schematic, plot written by the modulator bench in the CI run of commit ebebe88). Its SNDR is 59.6 dB
+against the 56 dB of the specification, and the macro drew 11.9 mW from both supplies while converting (same run).
+The record of the rebuilt op-amp did not finish in the CI run of commit fe4d026 (README).
 
 .. image:: spectrum_tt.png
 
-Each corner needs its own code: 9 at ss_hot, 19 at ss_cold, 100 at tt, 203 at ff_hot and 217 at ff_cold, each
-placing both resonators within 0.19% of 8 MHz (trim bench).
+Each corner needs its own code: 8 at ss_hot, 19 at ss_cold, 99 at tt, 202 at ff_hot and 217 at ff_cold, each
+placing both resonators within 0.22% of 8 MHz (trim bench).
 
 Limitations
 -----------
 
-The op-amps reach a unity-gain frequency of 173 to 263 MHz in their integrators, below the 1 GHz that the
-plan budgeted, so the lead resistors carry more of the phase correction and Q varies more with f0 over the code.
-The resonators' Q is measured with both switches of every DAC off. With the DACs' decisions alternating every
-clock, which switches them at twice f0, res2's ring grows at every corner (trim bench). Around the trajectory of
-the ideal loop's decisions at -6 dBFS, replayed open loop, Q reads 6 to 15% above rest at tt and ss_cold
-(resonator bench); the ring-down is measured at rest only. Supply rejection is measured at rest, with both switches of every DAC off,
-where the supply reaches the differential output only through mismatch; the DAC tails' ripple, which the
-decisions steer in the running loop, is absent there, and the running-loop check is not built yet. At crossings of
-the operating ranges outside the five corners, Q falls to 32 with wcs passives, res2 oscillates at mid code at ff,
-85 C and 1.08 V, and the trim search finds no code with ss transistors and bcs passives (design notes). DAC3 and
-DAC4 each end in a half unit, a cell at half width, whose tail carries 2.45 uA at tt where half of a full cell's
-is 2.59 uA. The preamp's tail has less than 50 mV of
-headroom at the slow corners. The thermal noise figure is an estimate from .noise, because ngspice has no periodic
-noise analysis and its devices are silent in transient.
+The op-amps' unity-gain frequency in their integrators is 257 MHz at the least (ss_hot, code 255), below the 500
+MHz aimed at, so the lead resistors carry much of the phase correction and Q varies with the corner and
+with f0 over the code: 41.9 to 233 at rest. The third harmonic of each op-amp at its -6 dBFS state amplitude lies
+58 to 79 dB below the tone (distortion bench, mid code), against the 76 dB aimed at. Q is judged at rest and around
+a replayed trajectory of the running loop, where it reads 3 to 15% above rest at tt, ss_cold and ff_cold; the
+replay finds no clean ring at ss_hot and ff_hot, and the ring-down is measured at rest only. With the DACs'
+decisions alternating every clock, which switches them at twice f0, res2's ring grows at every corner (trim bench).
+Supply rejection is measured in the balanced rest state, where the supply reaches the differential output only
+through mismatch; the DAC tails' ripple, which the decisions steer in the running loop, is split evenly there, and
+the running-loop check is not built yet. At crossings of the operating ranges outside the five corners, Q at mid
+code falls to 35 with wcs passives and res1 grows at mid code at ff, 85 C and 1.08 V (design notes). DAC3 and
+DAC4 each end in a half unit, a cell at half width, whose tail carries 2.45 uA at tt where half of a full cell's is
+2.59 uA. The preamp's tail has less than 50 mV of headroom at the slow corners. The thermal noise figure is an
+estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
