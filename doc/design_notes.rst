@@ -406,6 +406,41 @@ the README unless stated), what limits it, and the attempts made.
      - The resistors' and op-amps' noise at R = 5 kOhm.
      - None yet in this tree; the figure is first read at the corner's own code here.
 
+SNDR budget
+-----------
+
+Each step below is a run; the steps between the transistor blocks and the loop are not separated yet. Figures at
+-3 dBFS are the peak of the level sweep of ``make loop``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Run
+     - Figure
+   * - Ideal loop with the rounded DAC sizes
+     - ``make loop`` (model)
+     - 70.4 dB peak SQNR
+   * - Finite Q of 233, 65 and 41.9, the span of the five corners at rest
+     - ``python3 -m kimbp.loop --quality 233 65 41.9`` (model)
+     - 70.7, 66.2 and 63.5 dB peak SQNR
+   * - In-band thermal noise referred to the input
+     - noise bench at each corner's code, CI (schematic, estimate from .noise)
+     - -71.1 to -74.1 dBFS, which alone caps the SNR at -3 dBFS at 68.1 to 71.1 dB
+   * - Op-amp third harmonic at the -6 dBFS state amplitudes
+     - distortion bench at mid code, CI (schematic)
+     - 58.2 to 78.9 dB below the tone (tt 69.1 dB)
+   * - The whole macro at tt, -6 dBFS on bin 257 of 1024, device noise absent
+     - modulator bench, CI (schematic)
+     - not measured: the CI record of commit fe4d026 ran past its time limit dB
+   * - DAC timing and inter-symbol interference, quantizer offset and hysteresis
+     - not run as separate steps
+     - open
+
+The third harmonic of a tone one bin off fs/4 folds into the band, so the transistor record at tt carries the
+distortion step together with the finite Q of tt (65.6 at the trimmed code). function_tt comes from one record with
+one start clock; its spread over start clocks and tone phases is not measured in this tree.
+
 Crossed corners, bias and mismatch
 ----------------------------------
 
