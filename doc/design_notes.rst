@@ -135,6 +135,62 @@ Power-down leak of 118 uA
    0.6 V of drive, which choked the loop and latched the output at 1.02 V. Fix: a PMOS switch at the source of
    the common-mode mirror, gated by pd.
 
+Resonators against state amplitude
+   f0 and Q of each resonator against the amplitude of its first op-amp's output (o1 or o3), from the ring after a
+   drive at mid code stops (the swing bench of ``make swing``, run at the five corners with ``signoff sim``,
+   schematic). Each cell gives f0 in MHz and Q.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, resonator
+        - 0.050 V
+        - 0.163 V
+        - 0.275 V
+        - 0.388 V
+        - 0.500 V
+      * - tt, res1
+        - 7.5821 / 59.2
+        - 7.5831 / 60.3
+        - 7.5833 / 60.8
+        - 7.5827 / 61.2
+        - 7.5812 / 61.7
+      * - tt, res2
+        - 7.5570 / 57.7
+        - 7.5603 / 57.2
+        - 7.5615 / 57.5
+        - 7.5616 / 58.0
+        - 7.5606 / 58.7
+      * - ss_cold, res1
+        - 6.3490 / 42.5
+        - 6.3499 / 42.6
+        - 6.3500 / 42.8
+        - 6.3496 / 43.0
+        - 6.3489 / 43.1
+      * - ss_cold, res2
+        - 6.3338 / 41.5
+        - 6.3351 / 41.6
+        - 6.3355 / 41.7
+        - 6.3355 / 41.9
+        - 6.3351 / 42.1
+      * - ff_cold, res1
+        - 9.3832 / 56.5
+        - 9.3850 / 57.4
+        - 9.3860 / 57.9
+        - 9.3860 / 58.2
+        - 9.3849 / 58.6
+      * - ff_cold, res2
+        - 9.3545 / 55.0
+        - 9.3582 / 54.7
+        - 9.3594 / 54.9
+        - 9.3596 / 55.3
+        - 9.3584 / 55.8
+
+   Up to the 0.5 V design swing f0 moves by at most 0.06% and Q by at most 4%, so the resonators do not compress
+   at tt, ss_cold and ff_cold. At ss_hot and ff_hot the bench fails: with Q of 68 and 157 at mid code the ring does
+   not fall through its lowest level within the record (res1 at ff_hot) or leaves fewer than five periods to fit
+   (ss_hot), so the curves there are not measured.
+
 Excess phase that moved with temperature and code
    In the first cut each resonator lagged 0.026 to 0.047 rad without Rz over the corners, and the 61.9 Ohm lead
    resistor held Q at 36.8 at ss_cold, mid code. The unity-gain frequency in place was 173 to 263 MHz: 2.7 pF of
