@@ -20,47 +20,48 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
 estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
-figures are the worst over the five corners of the CI run of commit ebebe88 (`.ci/run` on a clean clone, which runs
-`signoff run signoff/kimbp.toml`).
+figures are the worst over the five corners of the CI run of commit fe4d026 (`.ci/run` on a clean clone, which runs
+`signoff run signoff/kimbp.toml`). The wakeup runs at chgtol 1e-15 came after that run and are the study runs named
+in the design notes.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| tuning, f0 error at the corner's code | at most 1% | 0.19% | ss_cold, code 19 | trim | met |
-| q, lower of the two resonators, mid and trimmed code | at least 40 | 36.8 | ss_cold, res2 at mid code | resonator | missed, pending |
-| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.483 | ff_hot, mid code | ringdown | met |
-| psrr at 8 MHz, referred to the input, at rest | at least 40 dB | 181.7 dB | tt (182 to 201 dB, the numerical residue of a symmetric netlist) | psrr | met; the state is not yet a bench-checked stand-in for the running loop, pending |
-| psrr_mismatch, 30 samples at tt, at rest | at least 40 dB | 37.1 dB | tt, sample 19 (37.1 to 60.5 dB, 3 below 40) | psrr | missed, pending |
-| wakeup, release to envelope within 10% | at most 2 us | 1.26 us | tt (ss_cold 1.20, ss_hot 1.18, ff_cold 1.20, ff_hot 1.22 us) | wakeup | met |
+| tuning, f0 error at the corner's code | at most 1% | 0.22% | tt, code 99 | trim | met |
+| q, lower of the two resonators, mid and trimmed code, at rest and around the running trajectory | at least 40 | 41.9 | ss_cold, res2 at mid code, at rest (around the trajectory 46.8 to 75.7 at tt, ss_cold and ff_cold) | resonator | not measured at ss_hot and ff_hot, where the replay finds no clean ring; pending |
+| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.725 | ss_hot, code 8 | ringdown | met |
+| psrr at 8 MHz, referred to the input, balanced rest state | at least 40 dB | 180.9 dB | ff_hot (181 to 190 dB, the numerical residue of a symmetric netlist) | psrr | met; the state is not yet a bench-checked stand-in for the running loop, pending |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | 39.5 dB | tt, sample 26 (39.5 to 65.3 dB, one below 40) | psrr | missed, pending |
+| wakeup, release to envelope within 10% | at most 2 us | 1.25 us | tt (ss_cold 1.20, ss_hot 1.19, ff_hot 1.22 us), study runs at chgtol 1e-15; ff_cold 1.20 us in CI at 3e-15 | wakeup | met in the study runs; in CI at 3e-15 the ss_hot run stopped |
 | function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
-| powerdown, supply current | at most 5 uA | 5.54 uA | ff_hot | powerdown | missed, pending |
-| stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 59.4 deg | tt, res1 int1 at code 255 (ss_hot 61.1 deg) | stability | met |
-| stability_cm, phase margin, same codes | at least 45 deg | 79.0 deg | ss_hot, res2 int1 at code 255 (tt 85.2 deg) | stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | 59.6 dB | tt, code 100 | modulator | met |
-| power | at most 18 mW | 11.9 mW | tt, same run | modulator | met |
+| powerdown, supply current with the tune pins counted | at most 5 uA | 5.39 uA | ff_hot, mid code (1.95 uA into the tune pins) | powerdown | missed, pending |
+| stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 76.6 deg | ss_cold | stability | met |
+| stability_cm, phase margin, same codes | at least 45 deg | 76.0 deg | ff_hot | stability | met |
+| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt, code 99 | modulator | not measured in this run: the record ran past the bench's 112 minutes while study runs shared the machine; met on the first cut (59.6 dB, CI of ebebe88) |
+| power | at most 18 mW | not measured | tt, same run | modulator | not measured in this run, as function_tt; 11.9 mW on the first cut |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
-| noise_floor, in-band noise referred to the input, estimate from .noise at mid code, at rest | at most -74 dBFS | -59.7 dBFS | ss_hot (tt -71.4, ss_cold -63.0, ff_cold -71.8, ff_hot -69.9 dBFS) | noise | missed, pending |
+| gm_startup, gm-tracking bias running after power-up and pd release (project row) | at least 25 mV | 50.4 mV | ss_cold | startup | met |
+| distortion_hd3, third harmonic at the -6 dBFS state amplitudes (project row) | at least 76 dB down | 58.2 dB | ss_hot, mid code (tt 69.1, ff_cold 78.9 dB) | distortion | missed, pending |
+| noise_floor, in-band noise referred to the input, estimate from .noise (project row) | at most -74 dBFS | -71.1 dBFS | ss_hot, code 8 (tt -72.6 dBFS) | noise | missed, pending |
 
-The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.4 dB at -3 dBFS for the rounded DAC sizes; that is
-a model of the ideal loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
+The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.4 dB at -3 dBFS for the rounded DAC sizes, and with
+a finite resonator Q of 233, 65 and 41.9 it gives 70.7, 66.2 and 63.5 dB (`python3 -m kimbp.loop --quality`); those
+are models of the loop, not of the circuit. The short-record SNDR estimator reads the ideal loop's bitstream at
 -6 dBFS within 1.4 dB (median of 24 records of 1024 clocks, worst 64.8 dB) of its 65536-sample figure of 70.6 dB
 (`tests/test_estimator.py`).
 
-The loop-filter benches (trim, resonator, ringdown, stability, psrr) hold both switches of every DAC off. Both on
-would join each DAC's outputs through its switch channels, which no clock of the running loop does, and read f0 1
-to 2% low; that put the tt code at 89 and the loop's noise notch near 8.18 MHz. The trim bench checks f0 against
-each resonator's ring with the DACs' decisions alternating every clock: they agree within 0.04% for res1 and 0.1%
-for res2 at every corner's code. Alternating decisions pump the resonators at twice f0, and res2's ring grows there (Q of
--45 to -122), so its loss in the running loop is still open (see `doc/design_notes.rst`).
-
-Supply rejection is measured at rest too, where the supply's ripple enters as common mode and reaches the
-differential output only through mismatch, so the nominal circuit reads only numerical residue and the mismatch
-run carries the figure. Held at one decision, as before, the DACs saturate res2 and the bench read 26 dB. A study
-run of the running loop at tt with 30 mV on vdda (design notes) showed no spur above the band's noise, which bounds
-its rejection above about 43 dB; that check is not yet a bench, and the DAC tails' ripple that the decisions steer
-is absent at rest (`psrr_state` in `signoff/pending`). Four crossings of the operating ranges, run once outside CI
-with `benches/crossed_corners.toml` (`make crossed`), show Q down to 32.2, res2 oscillating at mid code at ff, 85 C and 1.08 V, and no
-trim code with ss transistors and bcs passives (design notes). The items that are not built yet (model, sequencer
-bench and flow, drawn res1, planted faults) are listed in `signoff/pending`.
+The op-amps' feed-forward pair takes its tail from a self-biased cell whose gm follows the kit's rppd, so that the
+op-amps' speed follows the resistors. The loop-filter benches (trim, resonator, ringdown, stability, psrr, noise,
+distortion) hold d and db at 0.7 vdd, where both switches of every DAC carry half of its current in saturation. That
+gives each virtual ground the running loop's average common-mode current, where both switches off lifted the
+virtual grounds by 30 to 80 mV and starved the bank switches at ss_cold. The resonator bench also replays the ideal
+loop's decisions into the loop filter through kit inverters and fits the ring of a small kick around that
+trajectory. Supply rejection is measured in the balanced rest state, where the supply's ripple reaches the
+differential output only through mismatch, so the nominal circuit reads only numerical residue and the mismatch run
+carries the figure; the running-loop check is not a bench yet (`psrr_state` in `signoff/pending`). At four
+crossings of the operating ranges (`make crossed`) Q at mid code falls to 35.3 with wcs passives and res1 grows at
+mid code at ff, 85 C and 1.08 V, and on the ss_cold mismatch samples (`make robustness`) four of 30 read Q below 40
+(design notes). The items that are not built yet (model, sequencer bench and flow, drawn res1, planted faults) are
+listed in `signoff/pending`.
 
 ![resonator responses at tt](doc/resonator_tt.png)
 
@@ -68,22 +69,21 @@ bench and flow, drawn res1, planted faults) are listed in `signoff/pending`.
 
 ## Simulation time
 
-The whole macro has 787 sg13_lv transistors, 306 of them in the sequencer's kit cells. Each PSP evaluation costs
-about 10.5 us and takes 90% of the run time. The macro transients run with KLU, trtol 15 and chgtol 3e-15 at reltol
-1e-3 and a 1 ns maximum step. Over the first 35 decisions at tt they give the same decisions as a run of the same
-deck with 0.25 ns steps at reltol 1e-4 (a 1.6 us study window, which took 250 s with nothing else running).
-chgtol 3e-15 carries the transients through the latch regenerations at which ngspice
-stopped them with the default charge tolerance (see `doc/design_notes.rst`), at about 35% more time points. The
-loop-filter benches take one transient operating point per bench and start every later run's Newton from its node
-voltages, so a trim run takes about 2 s.
+The whole macro has 834 sg13_lv transistors, 306 of them in the sequencer's kit cells. Each PSP evaluation costs
+about 10.5 us and takes 90% of the run time. The macro transients run with KLU, trtol 15 and chgtol 3e-15 (1e-15
+for the wakeup bench) at reltol 1e-3 and a 1 ns maximum step. Over the first 35 decisions at tt they give the same
+decisions as a run of the same deck with 0.25 ns steps at reltol 1e-4 (a 1.6 us study window, which took 250 s with
+nothing else running). The charge tolerance carries the transients through the latch regenerations at which
+ngspice stopped them with the default one (see `doc/design_notes.rst`). The loop-filter benches take one transient
+operating point per bench and start every later run's Newton from its node voltages, so a trim run takes about 2 s.
 
-`.ci/run` prints each bench run's wall time and the CPU time of the whole run. On commit ebebe88 it took 103
-minutes on 8 cores and 216 CPU-minutes, with study runs sharing the machine throughout (393
-CPU-minutes and 117 minutes on commit 07c9267, which the project's CI stopped at its 120-minute limit). The modulator
-record is the long pole: it ran 92 minutes at 167 s per simulated microsecond and started 11 minutes into the run.
-The five 4.2 us wakeup runs took 13 to 14 minutes each, the ring-down runs 7, the trim runs 3.5, the 35 psrr runs
-0.5 to 0.9 and the resonator and stability runs under one. The 100 s per microsecond, 75 minutes and 200
-CPU-minutes aimed at are still open.
+`.ci/run` prints each bench run's wall time and the CPU time of the whole run. On commit fe4d026 it took 114
+minutes on 8 cores and 248 CPU-minutes, with study runs of the crossings, the mismatch samples and the wakeup
+stop sharing the machine for most of it, and it failed: the modulator record ran past the bench's 112 minutes, and
+the ss_hot wakeup stopped (design notes). The wakeup runs took 290 to 318 s per simulated microsecond there, against
+149 s at tt with less beside them. On commit ebebe88, with fewer study runs beside it, CI took 103 minutes and the
+modulator 167 s per simulated microsecond. The 100 s per microsecond, 75 minutes and 200 CPU-minutes aimed at are
+still open.
 
 ## Ports
 
