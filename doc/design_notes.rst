@@ -684,8 +684,10 @@ Timestep too small in the whole macro
    CI run stopped on a too small timestep at 1.377 us (chgtol 3e-15), and a copy of it did the same. Copies
    with the half units as a fractional m, with 1 fF wire loads on the DACs' internal nodes, with the gm-tracking
    cell's earlier start-up devices, or with chgtol 1e-15 each ran past that instant. The wakeup bench therefore
-   runs at chgtol 1e-15, at 132 time points a clock against 101 (the study above); the modulator bench
-   keeps 3e-15, on which its CI record ran through.
+   runs at chgtol 1e-15, at 132 time points a clock against 101 (the study above). There it reads 1.247, 1.197,
+   1.191 and 1.225 us at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` of the wakeup bench on the final tree,
+   schematic); ff_cold was not rerun. The modulator bench keeps 3e-15, on which its CI record ran 112 minutes
+   without a stop but did not finish while study runs shared the machine.
 
 Wakeup record shortened
    The wakeup bench ran 18.5 us and took its settled envelope over the last 8 us, which cost about 40 minutes a
