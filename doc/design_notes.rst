@@ -685,7 +685,7 @@ Timestep too small in the whole macro
    with the half units as a fractional m, with 1 fF wire loads on the DACs' internal nodes, with the gm-tracking
    cell's earlier start-up devices, or with chgtol 1e-15 each ran past that instant. The wakeup bench therefore
    runs at chgtol 1e-15, at 132 time points a clock against 101 (the study above). There it reads 1.247, 1.197,
-   1.191 and 1.225 us at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` of the wakeup bench on the final tree,
+   1.191 and 1.225 us at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` of the wakeup bench at chgtol 1e-15,
    schematic); ff_cold was not rerun. The modulator bench keeps 3e-15, on which its CI record ran 112 minutes
    without a stop but did not finish while study runs shared the machine.
 
