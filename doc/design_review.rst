@@ -318,8 +318,9 @@ simulator's cost. The table gives each finding in the project's terms, with what
      - serious
      - Partly fixed. The loop-filter benches hold d and db at 0.7 vdd, where both switches of every DAC carry half
        of its current in saturation. The virtual grounds then sit within 9 mV of vcm at ss_cold and tt, and within
-       4 mV of each other at ff_hot. The swing bench gives f0 and Q against state amplitude. Q around the running trajectory is
-       open.
+       4 mV of each other at ff_hot. The resonator bench takes Q on the worse of rest and a replay of the ideal
+       loop's trajectory, which reads 3 to 15% above rest where it fits and finds no clean ring at ss_hot and
+       ff_hot. The swing bench gives f0 and Q against state amplitude. The ring-down is judged at rest only.
      - the resonator, ringdown, trim, psrr and stability benches; ``make swing``.
    * - R11
      - function_tt read 59.6 dB where the ideal loop reads 69.3 dB on the same record, because the third harmonic
@@ -360,9 +361,9 @@ simulator's cost. The table gives each finding in the project's terms, with what
        estimate held one decision with res2 at its rails.
      - moderate
      - Fixed. The stability bench breaks every op-amp at codes 0, 128, the corner's code and 255 and prints its
-       unity-gain frequency and loaded DC gain. The half units are a half-width cell (``dac_half``). The noise deck
-       rests in the balanced state and integrates the input-referred density itself, because ngspice's own
-       integrated total of the kit's transistors changes with the number of points.
+       unity-gain frequency and loaded DC gain. The half units are a half-width cell (``dac_half``). The noise bench
+       runs at the corner's own code in the balanced rest state and integrates the input-referred density itself,
+       because ngspice's own integrated total of the kit's transistors changes with the number of points.
      - stability and noise benches at every corner; ``tests/test_stability.py``, ``tests/test_noise.py``,
        ``tests/test_loop.py``.
    * - R17
