@@ -488,7 +488,10 @@ Each step below is a run; the steps between the transistor blocks and the loop a
      - 58.2 to 78.9 dB below the tone (tt 69.1 dB)
    * - The whole macro at tt, -6 dBFS on bin 257 of 1024, device noise absent
      - modulator bench, CI (schematic)
-     - not measured: the CI record of commit fe4d026 ran past its time limit dB
+     - not measured: the CI record of commit fe4d026 ran past its time limit
+   * - The whole macro at tt, -6 dBFS on bin 129 of 512, whose third harmonic falls outside the band
+     - the modulator bench's deck with 540 clocks, ``signoff sim`` outside CI (schematic)
+     - 60.1 dB on 512 samples, 14.9 mW, 184 s per simulated microsecond dB
    * - DAC timing and inter-symbol interference, quantizer offset and hysteresis
      - not run as separate steps
      - open

@@ -36,8 +36,8 @@ in the design notes.
 | powerdown, supply current with the tune pins counted | at most 5 uA | 5.39 uA | ff_hot, mid code (1.95 uA into the tune pins) | powerdown | missed, pending |
 | stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 76.6 deg | ss_cold | stability | met |
 | stability_cm, phase margin, same codes | at least 45 deg | 76.0 deg | ff_hot | stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt, code 99 | modulator | not measured in this run: the record ran past the bench's 112 minutes while study runs shared the machine; met on the first cut (59.6 dB, CI of ebebe88) |
-| power | at most 18 mW | not measured | tt, same run | modulator | not measured in this run, as function_tt; 11.9 mW on the first cut |
+| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt, code 99 | modulator | not measured in this run: the record ran past the bench's 112 minutes while study runs shared the machine; a 540-clock study run of the same deck (bin 129 of 512, outside CI) read 60.1 dB on 512 samples |
+| power | at most 18 mW | not measured | tt, same run | modulator | not measured in this run, as function_tt; the 540-clock study run read 14.9 mW |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
 | gm_startup, gm-tracking bias running after power-up and pd release (project row) | at least 25 mV | 50.4 mV | ss_cold | startup | met |
 | distortion_hd3, third harmonic at the -6 dBFS state amplitudes (project row) | at least 76 dB down | 58.2 dB | ss_hot, mid code (tt 69.1, ff_cold 78.9 dB) | distortion | missed, pending |
