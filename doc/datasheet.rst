@@ -95,10 +95,9 @@ Limitations
 The op-amps' unity-gain frequency in their integrators is 257 MHz at the least (ss_hot, code 255), below the 500
 MHz aimed at, so the lead resistors carry much of the phase correction and Q varies with the corner and
 with f0 over the code: 41.9 to 233 at rest. The third harmonic of each op-amp at its -6 dBFS state amplitude lies
-58 to 79 dB below the tone (distortion bench, mid code), against the 76 dB aimed at. Q is judged at rest and around
-a replayed trajectory of the running loop, where it reads 3 to 15% above rest at tt, ss_cold and ff_cold; the
-replay finds no clean ring at ss_hot and ff_hot, and the ring-down is measured at rest only. With the DACs'
-decisions alternating every clock, which switches them at twice f0, res2's ring grows at every corner (trim bench).
+58 to 79 dB below the tone (distortion bench, mid code), against the 76 dB aimed at. Q and the ring-down are judged at rest
+and around a replay of the running loop's own decisions, where Q reads 2 to 8% above rest at four corners and 36
+to 69% above at ss_hot (design notes). With the DACs' decisions alternating every clock, which switches them at twice f0, res2's ring grows at every corner (trim bench).
 Supply rejection is measured in the balanced rest state, where the supply reaches the differential output only
 through mismatch; the DAC tails' ripple, which the decisions steer in the running loop, is split evenly there, and
 the running-loop check is not built yet. At crossings of the operating ranges outside the five corners, Q at mid

@@ -50,17 +50,31 @@ Resonators pumped by alternating decisions
    measures Q around the running loop's trajectory (next entry).
 
 Resonators around the running trajectory
-   In the running loop the op-amps carry the signal and the DACs' pulses and can compress, so the q row is judged
-   on the lower of two states, at rest and around the running trajectory. The resonator bench replays
-   the ideal loop's DAC levels for a -6 dBFS tone on bin 257 of 1024 into the loop filter at the corner's code, with
-   the same tone at its input. The levels reach d and db 1.5 clocks after each sampling edge with 100 ps edges,
-   through a pair of the quantizer's output inverters loaded by its sense inverters and the dout buffer. A second
-   run adds a 28 ns pulse to the input and a third one through 12 kOhm into res2's first virtual grounds. Each
-   kicked record less the base record leaves the kicked ring around the trajectory, and a ring fit from 30 ns after
-   the kick to 1.5 us gives f0 and Q. At rest, the same fit on a kicked free ring (tt, code 99) reads Q 70.9 for
-   res1 and 66.9 for res2, within 3% of the AC figures.
+   In the running loop the op-amps carry the signal and the DACs' pulses and can compress, so the q and
+   no_oscillation rows are judged on the worse of two states, at rest and around the running trajectory. The
+   resonator and ringdown benches first run the loop filter closed through the quantizer at the corner's code, with
+   a -6 dBFS tone on bin 257 of 1024 at its input and the quantizer's clock through the sequencer's output gate
+   (sg13g2_nor2b_1), and record the inputs nd and ndb of the quantizer's output inverters. Three open runs replay
+   that record through the same inverters, loaded by the sense inverters and the dout buffer: one without a kick,
+   one with a 28 ns pulse on the input and one with a pulse through 12 kOhm into res2's first virtual grounds. Each
+   kicked record less the unkicked one leaves the kicked ring around the trajectory. The resonator bench fits f0
+   and Q to it from 30 ns after the kick to 1.5 us, and the ringdown bench reads its decay over 3 us with kicks of
+   the size that it uses at rest. At rest, the same fit on a kicked free ring (tt, code 99) reads Q 70.9 for res1
+   and 66.9 for res2, within 3% of the AC figures.
 
-   .. list-table:: Q at the corner's code, at rest (AC fit) and around the trajectory (resonator bench, schematic)
+   The first replay played the ideal loop model's decisions. Run open loop, the circuit's own integrator gains and
+   DAC currents let it drift from the model's trajectory: at tt res2's output grew from the model's 0.16 V peak to
+   0.39 V by 1.5 us, and at ss_hot, where Q is 216 to 233, to 0.64 V by 1.4 us, where its compression modulated the
+   kicked ring, and the fit found no clean ring at ss_hot and ff_hot. In the loop model, 1% of integrator gain or
+   3% of DAC current let an open replay of the model's own decisions grow two- to fourfold in 1.9 us, where 0.15%
+   of f0 moved it little. Fix: the decisions are recorded from the circuit's own closed loop, which the replay then
+   follows. The unkicked replay stays within 2.3 to 3.5% of each output's peak over 1.5 us (replay_stray of the
+   resonator bench). Over the ring-down's 4.4 us it strays 7.0% at ff_cold, 11.2% at ss_cold, 12.4% at ff_hot,
+   12.3% at tt and 21.6% at ss_hot, where res2's output drifts by up to 46 mV. The closed run and three replays
+   took 52 to 72 s a corner over 1.5 us and about 3 minutes over 4.4 us.
+
+   .. list-table:: Q at the corner's code, at rest (AC fit) and around the trajectory (resonator bench, ``signoff
+      sim``, schematic)
       :header-rows: 1
 
       * - Corner, code
@@ -70,22 +84,64 @@ Resonators around the running trajectory
         - res2 replayed
       * - tt, 99
         - 68.71
-        - 72.78 at 8.0164 MHz
+        - 71.93 at 8.0147 MHz
         - 65.61
-        - 75.73 at 7.9801 MHz
+        - 69.72 at 7.9868 MHz
       * - ss_cold, 19
         - 66.56
-        - 70.28 at 8.0088 MHz
+        - 69.13 at 8.0087 MHz
         - 64.12
-        - 67.98 at 7.9798 MHz
+        - 69.03 at 7.9791 MHz
+      * - ss_hot, 8
+        - 215.84
+        - 363.97 at 8.0129 MHz
+        - 233.11
+        - 317.88 at 7.9753 MHz
+      * - ff_hot, 202
+        - 94.28
+        - 102.06 at 8.0107 MHz
+        - 87.70
+        - 94.22 at 7.9821 MHz
+      * - ff_cold, 217
+        - 46.92
+        - 47.90 at 7.9960 MHz
+        - 45.32
+        - 46.34 at 7.9751 MHz
 
-   In this tree the running state raises Q by 6 to 15% rather than compressing it, and the q row stays on the rest
-   figure at mid code. The replay runs open loop, so the circuit's own f0, Q and DAC currents let it drift from the
-   ideal loop's trajectory. At tt res2's output grows from the ideal 0.16 V peak to 0.39 V by 1.5 us and 0.6 V by
-   2 us, where its compression modulates the kicked ring; at ss_cold it stays within 0.17 V. The record therefore
-   stops at 1.5 us. The ring-down row stays at rest: its 3 us gap needs records of about 4.5 us, three of which take
-   about 6 CPU-minutes a corner, and the open-loop trajectory has drifted by then. The replay's four runs took 223 s
-   at tt and 227 s at ss_cold, with the two corners running at once.
+   .. list-table:: Decay ratio over 3 us, larger of the two resonators (ringdown bench, ``signoff sim``, schematic)
+      :header-rows: 1
+
+      * - Corner, code
+        - mid code at rest
+        - own code at rest
+        - own code around the trajectory
+      * - tt, 99
+        - 0.3044
+        - 0.3316
+        - 0.3668
+      * - ss_cold, 19
+        - 0.2487
+        - 0.3202
+        - 0.3554
+      * - ss_hot, 8
+        - 0.4241
+        - 0.7251
+        - 0.8637
+      * - ff_hot, 202
+        - 0.5660
+        - 0.4496
+        - 0.4981
+      * - ff_cold, 217
+        - 0.2123
+        - 0.1993
+        - 0.2249
+
+   The running state raises Q by 2 to 8% at tt, ss_cold, ff_hot and ff_cold, within the 15% by which the two states
+   were to agree at tt, and by 36 to 69% at ss_hot. There the loss angle at rest is only 0.0043 rad, so a shift of
+   0.002 rad in the op-amps' lag with the signal doubles Q, and a ring that decays by about 10% over the fit's
+   1.2 us gives Q less precisely. The decay ratio around the trajectory at ss_hot, 0.864, corresponds to a Q of
+   about 515. The loop runs at the trimmed code only, since an untrimmed loop need not run at all, so mid code is
+   judged at rest.
 
 Supply rejection in a state the loop never holds
    The psrr bench held every DAC at one decision. There res2 sits at its rails and res1 detunes (design review,
@@ -546,7 +602,7 @@ across the gm-tracking bias's degeneration resistor, after power-up and after pd
      - 321 MHz
      - 49.8 to 56.6 dB
      - 82.8 mV
-     - not run
+     - 1.19 us
    * - ff, 27 C, 1.2 V, passives wcs
      - 14
      - 0.21%
@@ -556,7 +612,7 @@ across the gm-tracking bias's degeneration resistor, after power-up and after pd
      - 331 MHz
      - 54.1 to 60.1 dB
      - 74.0 mV
-     - not run
+     - 1.24 us
    * - ss, 27 C, 1.2 V, passives bcs
      - 211
      - 0.15%
@@ -566,7 +622,7 @@ across the gm-tracking bias's degeneration resistor, after power-up and after pd
      - 316 MHz
      - 53.1 to 60.9 dB
      - 66.9 mV
-     - not run
+     - 1.23 us
 
 .. list-table:: Reference current and mismatch
    :header-rows: 1
@@ -608,7 +664,9 @@ reference current moves Q at tt from 69.5 at 18 uA to 51.3 at 22 uA, and the dec
 low iref leaves the resonators less damped. The mismatch samples at ss_cold spread the lowest Q from 39.3 to 44.7
 about the nominal 41.9, and 4 of the 30 samples miss 40 at mid code. At ff_hot the samples stay at least 76.9 in Q
 and at most 0.650 in decay ratio against a nominal 0.566, so mismatch brings no sample there near oscillation. The
-wakeup bench has run at the first crossing only, and not yet at the other three.
+macro wakes within 1.18 to 1.24 us at every crossing. The rows at the crossings are from the resonator and
+ring-down benches at rest, as they stood before the replay of the loop's own decisions; the crossings have not been
+run with that replay.
 
 Simulation
 ----------

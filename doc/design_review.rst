@@ -318,9 +318,10 @@ simulator's cost. The table gives each finding in the project's terms, with what
      - serious
      - Partly fixed. The loop-filter benches hold d and db at 0.7 vdd, where both switches of every DAC carry half
        of its current in saturation. The virtual grounds then sit within 9 mV of vcm at ss_cold and tt, and within
-       4 mV of each other at ff_hot. The resonator bench takes Q on the worse of rest and a replay of the ideal
-       loop's trajectory, which reads 3 to 15% above rest where it fits and finds no clean ring at ss_hot and
-       ff_hot. The swing bench gives f0 and Q against state amplitude. The ring-down is judged at rest only.
+       4 mV of each other at ff_hot. The resonator and ringdown benches judge Q and the decay ratio on the worse
+       of rest and a replay of the loop's own decisions, recorded from the loop filter closed through the
+       quantizer. Around that trajectory Q reads 2 to 8% above rest at four corners and 36 to 69% above at
+       ss_hot. The swing bench gives f0 and Q against state amplitude.
      - the resonator, ringdown, trim, psrr and stability benches; ``make swing``.
    * - R11
      - function_tt read 59.6 dB where the ideal loop reads 69.3 dB on the same record, because the third harmonic

@@ -190,25 +190,6 @@ def realise(a, peak1, peak3, rs_target=5e3):
     return circuit, (k1, k3)
 
 
-def scaled_loop(count=16384):
-    """The rounded loop of main and its state scales k1, k3 in volts per unit state."""
-    a = synthesize()
-    raw = peaks(Loop(a, b=input_weight(a)), count=count)
-    circuit, scales = realise(a, raw[:2].max(), raw[2:].max())
-    return circuit.loop, scales
-
-
-def dac_levels(loop, level_db, count, frequency, phase=0.0):
-    """The DAC's level over each clock of a run of simulate from rest, and the states at the samples.
-
-    Level m holds from m - 0.5 to m + 0.5 clocks after sample 0, so the run starts half a clock before its first
-    sample. The first two levels are the ones simulate holds before its first decision takes effect."""
-    if count < 3:
-        raise ValueError("need at least three clocks")
-    decisions, states = simulate(loop, 10 ** (level_db / 20), count, frequency, phase)
-    return np.concatenate([[1.0, -1.0], decisions[:count - 2]]), states
-
-
 def sweep(loop, amplitudes_db, count=16384):
     results = []
     for level in amplitudes_db:

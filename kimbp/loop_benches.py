@@ -8,7 +8,7 @@ import numpy as np
 from kimbp import loop, trim
 from kimbp.bench import TUNE, SimulationError, bias_block, supplies, tune_sources
 from kimbp.envelope import decay_ratio
-from kimbp.response import fit_resonance, fit_ring, gain_at, kicked_ring
+from kimbp.response import difference, fit_resonance, fit_ring, gain_at, kicked_ring
 
 MID_CODE = 0x80
 PERIOD = 1 / 32e6
@@ -257,43 +257,73 @@ COLUMNS = {"res1": 1, "res2": 3}
 # trajectory's peak, and twice these kicks moved the fitted Q by less than 1%.
 KICKS = {"res1": 0.025, "res2": 0.05}
 
-# The replay runs open loop, so the circuit's own f0, Q and DAC currents let it drift from the ideal loop's
-# trajectory. At tt, code 99, res2's differential output grew from the ideal 0.16 V peak to 0.4 V by 1.5 us and
-# 0.6 V by 2 us, where its compression modulated the kicked ring. The record stops at 1.5 us.
+# The replay runs open loop, and res2 compresses where it drifts from the recorded trajectory. The record stops at
+# 1.5 us, which leaves the ring fit 1.2 us.
 REPLAY_STOP = 1.5e-6
 
-
-def driver_inputs(levels, edge=100e-12):
-    """pwl sources for the inputs of the drivers of d and db, which invert: d high for a positive level, each level
-    from its clock to the next, and both d and db high before the first, where the operating point is taken."""
-    points = {"d": [(0.0, 0)], "db": [(0.0, 0)]}
-    for index, level in enumerate(levels):
-        moment = index * PERIOD
-        for name, wanted in (("d", 0 if level > 0 else 1), ("db", 1 if level > 0 else 0)):
-            now = points[name][-1][1]
-            if wanted != now:
-                points[name] += [(moment, now)] if moment > 0 else []
-                points[name].append((moment + edge, wanted))
-    sources = {}
-    for name, line in points.items():
-        pairs = [f"{time:.5e} {'{vdd}' if level else '0'}" for time, level in line]
-        rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
-        sources[name] = "pwl(" + "\n+ ".join(rows) + ")"
-    return sources
+# A recorded driver input is replayed through the points that follow it within 5 mV.
+DRIVE_TOLERANCE = 5e-3
 
 
-def replay_circuit(code, levels, kick):
-    """The loop filter replaying the ideal loop's DAC levels through the quantizer's drivers against its tone, with
-    a kick into res1 (through the input) or res2 (through 12 kOhm into its first virtual grounds). The base run
-    has both kicks at zero, so that its deck differs from a kicked one only in that value."""
+def piecewise(time, value, tolerance):
+    """Indices of the points of a record through which a piecewise-linear source follows it within tolerance,
+    found by splitting each segment at its worst point until none is off by more."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise SimulationError("need matching records of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise SimulationError("the record is not finite or its time does not rise")
+    keep = np.zeros(time.size, bool)
+    keep[[0, -1]] = True
+    segments = [(0, time.size - 1)]
+    while segments:
+        first, last = segments.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        chord = value[first] + (value[last] - value[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        error = np.abs(value[inner] - chord)
+        worst = int(np.argmax(error))
+        if error[worst] > tolerance:
+            middle = first + 1 + worst
+            keep[middle] = True
+            segments += [(first, middle), (middle, last)]
+    return np.flatnonzero(keep)
+
+
+def pwl(time, value, tolerance=DRIVE_TOLERANCE):
+    points = piecewise(time, value, tolerance)
+    pairs = [f"{time[index]:.7e} {value[index]:.5f}" for index in points]
+    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def running_circuit(code, kick=None, drive=None):
+    """The loop filter against the replay tone, with a kick into res1 (through the input) or res2 (through 12 kOhm
+    into its first virtual grounds). Without drive it runs closed through the quantizer, clocked from 32 MHz
+    through the sequencer's output gate. With drive, the recorded inputs nd and ndb of the quantizer's output
+    inverters drive them, which replays the closed run's decisions. A run without a kick has both kicks at zero, so
+    that its deck differs from a kicked one only in that value."""
     amplitude = loop.FULL_SCALE * 10 ** (REPLAY_LEVEL / 20) / 2
     heights = {"res1": 0.0, "res2": 0.0}
     if kick is not None:
         heights[kick[0]] = kick[1]
     pulse = "pulse(0 {:.4g} " + f"{REPLAY_KICK:.4e} 1n 1n {KICK_WIDTH:.4e} 1)"
-    # the loop's input is -sin, so that the tone starts from zero as the replayed run's does
-    body = loop_filter(code, inputs=("v=v(tonep)+v(kickp)", "v=v(tonen)+v(kickn)"),
-                       decisions=driver_inputs(levels), drivers=True)
+    inputs = ("v=v(tonep)+v(kickp)", "v=v(tonen)+v(kickn)")
+    if drive is None:
+        high = PERIOD / 2 - 100e-12
+        # samples at 0.5, 1.5, ... clocks, as in the loop model
+        body = "\n".join([
+            supplies(digital=True), bias_block(loop_en=True), tune_sources(code),
+            f"{source('inp', inputs[0])} inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
+            f"{source('inn', inputs[1])} inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
+            f"vclock clock_source 0 pulse(0 {{vddd}} {PERIOD / 2 - 50e-12:.4e} 100p 100p {high:.4e} {PERIOD:.6e})",
+            "rclock clock_source clock 50", "xclock clk_q 0 clock vddd 0 sg13g2_nor2b_1",
+            f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
+            "xquantizer sump sumn clk_q d db qreset nbias pd_analog vdda 0 quantizer",
+            "xdout dout d vddd 0 sg13g2_buf_4"])
+    else:
+        body = loop_filter(code, inputs=inputs, decisions=drive, drivers=True)
     return body + "\n" + "\n".join([
         f"vtonep tonep 0 sin(0 {-amplitude:.5f} {REPLAY_TONE / PERIOD:.6e} 0 0 0)",
         f"vtonen tonen 0 sin(0 {amplitude:.5f} {REPLAY_TONE / PERIOD:.6e} 0 0 0)",
@@ -302,28 +332,65 @@ def replay_circuit(code, levels, kick):
         f"vkick2n kick2n_source vcm {pulse.format(-heights['res2'])}", "rkick2n kick2n_source xloop.vg3n 12k"])
 
 
-def replay(sim, code, tag, stop=REPLAY_STOP):
-    """f0 and Q of each resonator around the trajectory of the ideal loop's decisions at -6 dBFS, from the
-    difference between a run kicked in that resonator and the base run.
-
-    Both switches of every DAC conduct at the start, away from the rest state, so the replay finds its own
-    nodesets. All three runs start from them, which gives each the same operating point."""
-    model, _ = loop.scaled_loop()
-    levels, _ = loop.dac_levels(model, REPLAY_LEVEL, int(np.ceil(stop / PERIOD)) + 1, REPLAY_TONE)
-    start = nodesets(sim, code, replay_circuit(code, levels, None), f"{tag}_")
+def replay_records(sim, code, tag, stop, kicks):
+    """A closed run through the quantizer, which records the inputs of its output inverters, and open runs that
+    replay them, one without a kick and one for each kick given. Each deck finds its own nodesets, and the replays
+    share theirs, which gives each the same operating point. Returns each replay's record (res1's and res2's
+    outputs) by its kick's resonator, or base, and how far the replay strays from the closed run: the largest
+    difference of the unkicked replay from it at either resonator's output, as a share of that output's peak."""
+    closed = running_circuit(code)
+    start = nodesets(sim, code, closed, f"{tag}_closed_")
+    name = f"{tag}_closed"
+    run_from_rest(sim, name, "\n".join([
+        closed, start, ".control", OPERATING_POINT,
+        "save xquantizer.nd xquantizer.ndb xloop.o2p xloop.o2n xloop.o4p xloop.o4n", f"tran 1n {stop:.4e}",
+        f"wrdata {name}.dat v(xquantizer.nd) v(xquantizer.ndb) {DIFFERENCE['o2']} {DIFFERENCE['o4']}", ".endc"]))
+    record = sim.table(f"{name}.dat", 4)
+    drive = {"d": pwl(record[:, 0], record[:, 1]), "db": pwl(record[:, 0], record[:, 3])}
+    start = nodesets(sim, code, running_circuit(code, None, drive), f"{tag}_")
     records = {}
-    for kick in (None, *KICKS.items()):
+    for kick in (None, *kicks.items()):
         label = kick[0] if kick else "base"
         name = f"{tag}_{label}"
         run_from_rest(sim, name, "\n".join([
-            replay_circuit(code, levels, kick), start, ".control", OPERATING_POINT,
+            running_circuit(code, kick, drive), start, ".control", OPERATING_POINT,
             "save xloop.o2p xloop.o2n xloop.o4p xloop.o4n", f"tran 1n {stop:.4e}",
             f"wrdata {name}.dat {DIFFERENCE['o2']} {DIFFERENCE['o4']}", ".endc"]))
         records[label] = sim.table(f"{name}.dat", 2)
+    base, stray = records["base"], 0.0
+    for column in COLUMNS.values():
+        _, apart, closed_run = difference((record[:, 0], record[:, 4 + column]), (base[:, 0], base[:, column]))
+        stray = max(stray, float(np.abs(apart).max() / np.abs(closed_run).max()))
+    return records, stray
+
+
+def replay(sim, code, tag, stop=REPLAY_STOP):
+    """f0 and Q of each resonator around the running trajectory at -6 dBFS, from each kicked replay less the
+    unkicked one, and the replay's stray from the closed run."""
+    records, stray = replay_records(sim, code, tag, stop, KICKS)
     base = records["base"]
     fits = {}
     for resonator, column in COLUMNS.items():
         kicked = records[resonator]
         fits[resonator] = kicked_ring((base[:, 0], base[:, column]), (kicked[:, 0], kicked[:, column]),
                                       REPLAY_KICK + KICK_WIDTH + 30e-9)
-    return fits
+    return fits, stray
+
+
+# per side, as in the ring-down at rest
+RINGDOWN_KICKS = {"res1": 0.1, "res2": 0.1}
+
+
+def running_ringdown(sim, code, tag):
+    """Decay ratio of each resonator's kicked ring around the running trajectory, the worse of the two, and the
+    replay's stray from the closed run. Each kicked replay less the unkicked one is read per side from the end of
+    the kick, as decay_ratio reads a free ring."""
+    kick_end = REPLAY_KICK + KICK_WIDTH + 30e-9
+    records, stray = replay_records(sim, code, tag, kick_end + 4.1e-6, RINGDOWN_KICKS)
+    base = records["base"]
+    ratios = []
+    for resonator, column in COLUMNS.items():
+        kicked = records[resonator]
+        grid, ring, _ = difference((base[:, 0], base[:, column]), (kicked[:, 0], kicked[:, column]))
+        ratios.append(decay_ratio(grid, ring / 2, kick_end))
+    return max(ratios), stray

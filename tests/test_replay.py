@@ -4,49 +4,45 @@ import re
 import numpy as np
 import pytest
 
-from kimbp import loop, loop_benches, response
+from kimbp import loop_benches, response
 from kimbp.spectrum import MeasurementError
 
 
-@pytest.fixture(scope="module")
-def model():
-    return loop.scaled_loop()[0]
+def test_piecewise_keeps_the_corners_of_an_edge_train():
+    corners = np.array([0.0, 1e-9, 1.1e-9, 5e-9, 5.2e-9, 9e-9])
+    levels = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+    time = np.linspace(0, 9e-9, 9001)
+    value = np.interp(time, corners, levels)
+    kept = loop_benches.piecewise(time, value, 5e-3)
+    assert np.allclose(time[kept], corners, atol=2e-12)
 
 
-def test_levels_carry_the_tone_in_phase_with_the_input(model):
-    count, tone = 1024, 257 / 1024
-    levels, _ = loop.dac_levels(model, -6.0, count, tone)
-    # level m holds from m to m + 1 clocks after the run's start, where the input is -sin
-    centres = np.arange(count) + 0.5
-    wanted = np.fft.fft(-10 ** (-6 / 20) * np.sin(2 * np.pi * tone * centres))[257]
-    found = np.fft.fft(levels)[257]
-    assert abs(found) / abs(wanted) == pytest.approx(1.0, abs=0.03)
-    assert abs(np.angle(found / wanted, deg=True)) < 10
+def test_piecewise_follows_a_smooth_record_within_its_tolerance():
+    time = np.linspace(0, 1e-6, 20001)
+    value = 0.6 + 0.6 * np.tanh(np.sin(2 * np.pi * 8e6 * time) / 0.05)
+    for tolerance in (5e-3, 2e-2):
+        kept = loop_benches.piecewise(time, value, tolerance)
+        error = np.abs(np.interp(time, time[kept], value[kept]) - value).max()
+        assert tolerance / 4 < error <= tolerance
+    assert loop_benches.piecewise(time, value, 2e-2).size < loop_benches.piecewise(time, value, 5e-3).size
 
 
-def test_levels_are_the_decisions_two_clocks_late(model):
-    levels, _ = loop.dac_levels(model, -6.0, 200, 257 / 1024)
-    decisions, _ = loop.simulate(model, 10 ** (-6 / 20), 200, 257 / 1024, 0.0)
-    assert list(levels[:2]) == [1.0, -1.0]
-    assert np.array_equal(levels[2:], decisions[:198])
-    assert set(np.unique(levels)) == {-1.0, 1.0}
+def test_pwl_source_holds_the_record_points():
+    time = np.array([0.0, 1e-9, 1.1e-9, 3e-9])
+    source = loop_benches.pwl(time, np.array([1.2, 1.2, 0.0, 0.0]))
+    values = [float(word) for word in re.findall(r"[-+0-9.e]+", source[4:])]
+    assert values == pytest.approx([0.0, 1.2, 1e-9, 1.2, 1.1e-9, 0.0, 3e-9, 0.0])
 
 
-def pwl_level(source, moment):
-    values = [float(word) if word != "{vdd}" else 1.0 for word in re.findall(r"[-+0-9.e]+|\{vdd\}", source[4:])]
-    times, levels = values[0::2], values[1::2]
-    return np.interp(moment, times, levels)
-
-
-def test_drivers_invert_the_levels_from_both_high():
-    levels = [1, -1, -1, 1, 1, 1, -1]
-    sources = loop_benches.driver_inputs(levels)
-    period = loop_benches.PERIOD
-    assert pwl_level(sources["d"], 0.0) == 0 and pwl_level(sources["db"], 0.0) == 0
-    for index, level in enumerate(levels):
-        moment = (index + 0.5) * period
-        assert pwl_level(sources["d"], moment) == (0 if level > 0 else 1)
-        assert pwl_level(sources["db"], moment) == (1 if level > 0 else 0)
+@pytest.mark.parametrize("time,value", [
+    (np.array([0.0, 2e-9, 1e-9]), np.zeros(3)),
+    (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, np.nan, 1.0])),
+    (np.array([0.0]), np.array([0.0])),
+    (np.array([0.0, 1e-9]), np.zeros(3)),
+])
+def test_piecewise_refuses_garbled_records(time, value):
+    with pytest.raises(loop_benches.SimulationError):
+        loop_benches.piecewise(time, value, 5e-3)
 
 
 def trajectory(time):

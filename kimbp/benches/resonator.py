@@ -15,10 +15,11 @@ def main():
             print(f"q_res{index}_{label} = {q:.2f}")
             quality.append(q)
     timer = Timer()
-    running = replay(sim, code, "replay")
+    running, stray = replay(sim, code, "replay")
     for resonator, (f0, q) in running.items():
         print(f"f0_{resonator}_replay_mhz = {f0 / 1e6:.4f}")
         print(f"q_{resonator}_replay = {q:.2f}")
+    print(f"replay_stray = {stray:.4f}")
     print(f"replay_seconds = {timer.seconds():.0f}")
     rest = min(quality)
     _, lowest = worse_state({"rest": rest, "replay": min(q for _, q in running.values())}, min)

@@ -53,9 +53,9 @@ The op-amps' feed-forward pair takes its tail from a self-biased cell whose gm f
 op-amps' speed follows the resistors. The loop-filter benches (trim, resonator, ringdown, stability, psrr, noise,
 distortion) hold d and db at 0.7 vdd, where both switches of every DAC carry half of its current in saturation. That
 gives each virtual ground the running loop's average common-mode current, where both switches off lifted the
-virtual grounds by 30 to 80 mV and starved the bank switches at ss_cold. The resonator bench also replays the ideal
-loop's decisions into the loop filter through kit inverters and fits the ring of a small kick around that
-trajectory. Supply rejection is measured in the balanced rest state, where the supply's ripple reaches the
+virtual grounds by 30 to 80 mV and starved the bank switches at ss_cold. The resonator and ringdown benches also run the
+loop filter closed through the quantizer, replay its recorded decisions through the quantizer's output inverters
+and read the ring of a small kick around that trajectory. Supply rejection is measured in the balanced rest state, where the supply's ripple reaches the
 differential output only through mismatch, so the nominal circuit reads only numerical residue and the mismatch run
 carries the figure; the running-loop check is not a bench yet (`psrr_state` in `signoff/pending`). At four
 crossings of the operating ranges (`make crossed`) Q at mid code falls to 35.3 with wcs passives and res1 grows at
