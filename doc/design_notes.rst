@@ -508,10 +508,24 @@ the README unless stated), what limits it, and the attempts made.
      - at least 76 dB down
      - 58.2 dB at ss_hot, 69.1 dB at tt, 78.9 dB at ff_cold (distortion bench, mid code, where o1 is driven up
        to 46% above its target)
-     - The output stage's nonlinearity, held down only by the loop gain at 24 MHz; the hot corners are worse
-       for reasons not analysed yet.
+     - The output stage's nonlinearity, held down only by the loop gain at 24 MHz. The bench drives both
+       op-amps of a resonator to at least their targets, and at mid code the integrators' gain at the tone puts
+       o1 above its target when o2 reaches its own. At ss_hot o1 ran at 0.532 V against 0.365 V at mid code
+       (58.2 dB) and at 0.461 V at the corner's code 8 (62.3 dB, a run with the code set by hand). At 2 dB per
+       dB of amplitude these are about 65 and 66 dB at o1's target, against about 73 dB at tt, so the slow
+       op-amp at ss_hot costs about 8 dB of its own.
      - The rebuilt op-amp (58.3 to 69.1 dB at tt), a narrower feed-forward pair (70.3 dB), twice the
        first-stage current (72.2 dB, withdrawn).
+   * - function_tt, tone on bin 257 of 1024 at -6 dBFS
+     - at least 64 dB
+     - 65.1 dB at the bench's start phase, 59.6 to 66.1 dB over six phases (SNDR budget below)
+     - The finite Q of tt, the third harmonic that folds into the band, and the spread of a 1024-sample record.
+     - The three op-amp attempts in the rows above.
+   * - Power at tt
+     - at most 15 mW
+     - 14.9 mW (modulator bench)
+     - Met.
+     - The output devices at 1.27 mA a side and the first stage at 200 uA, within this budget.
    * - In-band thermal noise referred to the input, estimate from .noise
      - at most -74 dBFS
      - -71.1 dBFS at ss_hot, -72.6 dBFS at tt, -74.1 dBFS at ff_cold (noise bench at the corner's code)
@@ -543,18 +557,21 @@ Each step below is a run; the steps between the transistor blocks and the loop a
      - distortion bench at mid code, CI (schematic)
      - 58.2 to 78.9 dB below the tone (tt 69.1 dB)
    * - The whole macro at tt, -6 dBFS on bin 257 of 1024, device noise absent
-     - modulator bench, CI (schematic)
-     - not measured: the CI record of commit fe4d026 ran past its time limit
+     - modulator bench, ``signoff sim`` outside CI, one run for each start phase of the tone, 0 degrees being
+       the bench's own (schematic)
+     - 65.1, 65.3, 66.1, 66.0, 59.6 and 60.9 dB at 0, 60, 120, 180, 240 and 300 degrees, 14.9 mW in each
    * - The whole macro at tt, -6 dBFS on bin 129 of 512, whose third harmonic falls outside the band
-     - the modulator bench's deck with 540 clocks, ``signoff sim`` outside CI (schematic)
-     - 60.1 dB on 512 samples, 14.9 mW, 184 s per simulated microsecond dB
+     - the modulator bench's deck with 540 clocks, ``signoff sim`` outside CI, on the same circuit (schematic)
+     - 60.1 dB on 512 samples, 14.9 mW
    * - DAC timing and inter-symbol interference, quantizer offset and hysteresis
      - not run as separate steps
      - open
 
 The third harmonic of a tone one bin off fs/4 folds into the band, so the transistor record at tt carries the
-distortion step together with the finite Q of tt (65.6 at the trimmed code). function_tt comes from one record with
-one start clock; its spread over start clocks and tone phases is not measured in this tree.
+distortion step together with the finite Q of tt (65.6 at the trimmed code). Over the six start phases the record
+reads 59.6 to 66.1 dB, with a median of 65.2 dB. In the two low records the in-band bins rise by 5 to 10 dB across
+the band, not at bin 253, where the third harmonic folds in, so the spread is that of a 1024-sample record of this
+loop rather than of its distortion.
 
 Crossed corners, bias and mismatch
 ----------------------------------
@@ -664,9 +681,11 @@ reference current moves Q at tt from 69.5 at 18 uA to 51.3 at 22 uA, and the dec
 low iref leaves the resonators less damped. The mismatch samples at ss_cold spread the lowest Q from 39.3 to 44.7
 about the nominal 41.9, and 4 of the 30 samples miss 40 at mid code. At ff_hot the samples stay at least 76.9 in Q
 and at most 0.650 in decay ratio against a nominal 0.566, so mismatch brings no sample there near oscillation. The
-macro wakes within 1.18 to 1.24 us at every crossing. The rows at the crossings are from the resonator and
-ring-down benches at rest, as they stood before the replay of the loop's own decisions; the crossings have not been
-run with that replay.
+macro wakes within 1.18 to 1.24 us at every crossing. The table's Q and decay ratio are at rest. Around the
+running trajectory at each crossing's own code (the replay of the loop's own decisions, run later with ``signoff
+sim``), Q reads 46.6 to 47.0 at ss, -20 C, 1.32 V, 238 to 285 at ff, 85 C, 1.08 V, 53.3 to 54.0 with ff transistors
+and wcs passives and 109 to 118 with ss transistors and bcs passives, and the decay ratio 0.213, 0.804, 0.262 and
+0.557, each within its row.
 
 Simulation
 ----------

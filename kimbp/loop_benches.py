@@ -298,6 +298,15 @@ def pwl(time, value, tolerance=DRIVE_TOLERANCE):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
+def distinct_times(data):
+    """A wrdata table without the repeated time points that ngspice writes at some breakpoints, keeping the later
+    row of each repeat. Time that falls is an error."""
+    step = np.diff(data[:, 0])
+    if np.any(step < 0) or not np.all(np.isfinite(data)):
+        raise SimulationError("the record's time falls or a value is not finite")
+    return data[np.append(step > 0, True)]
+
+
 def running_circuit(code, kick=None, drive=None):
     """The loop filter against the replay tone, with a kick into res1 (through the input) or res2 (through 12 kOhm
     into its first virtual grounds). Without drive it runs closed through the quantizer, clocked from 32 MHz
@@ -345,7 +354,7 @@ def replay_records(sim, code, tag, stop, kicks):
         closed, start, ".control", OPERATING_POINT,
         "save xquantizer.nd xquantizer.ndb xloop.o2p xloop.o2n xloop.o4p xloop.o4n", f"tran 1n {stop:.4e}",
         f"wrdata {name}.dat v(xquantizer.nd) v(xquantizer.ndb) {DIFFERENCE['o2']} {DIFFERENCE['o4']}", ".endc"]))
-    record = sim.table(f"{name}.dat", 4)
+    record = distinct_times(sim.table(f"{name}.dat", 4))
     drive = {"d": pwl(record[:, 0], record[:, 1]), "db": pwl(record[:, 0], record[:, 3])}
     start = nodesets(sim, code, running_circuit(code, None, drive), f"{tag}_")
     records = {}
@@ -356,7 +365,7 @@ def replay_records(sim, code, tag, stop, kicks):
             running_circuit(code, kick, drive), start, ".control", OPERATING_POINT,
             "save xloop.o2p xloop.o2n xloop.o4p xloop.o4n", f"tran 1n {stop:.4e}",
             f"wrdata {name}.dat {DIFFERENCE['o2']} {DIFFERENCE['o4']}", ".endc"]))
-        records[label] = sim.table(f"{name}.dat", 2)
+        records[label] = distinct_times(sim.table(f"{name}.dat", 2))
     base, stray = records["base"], 0.0
     for column in COLUMNS.values():
         _, apart, closed_run = difference((record[:, 0], record[:, 4 + column]), (base[:, 0], base[:, column]))

@@ -45,6 +45,20 @@ def test_piecewise_refuses_garbled_records(time, value):
         loop_benches.piecewise(time, value, 5e-3)
 
 
+def test_distinct_times_keep_the_later_row_of_a_repeat():
+    data = np.array([[0.0, 1.0], [1e-9, 2.0], [1e-9, 3.0], [2e-9, 4.0]])
+    kept = loop_benches.distinct_times(data)
+    assert kept[:, 0].tolist() == [0.0, 1e-9, 2e-9]
+    assert kept[:, 1].tolist() == [1.0, 3.0, 4.0]
+
+
+@pytest.mark.parametrize("data", [np.array([[0.0, 1.0], [2e-9, 2.0], [1e-9, 3.0]]),
+                                  np.array([[0.0, 1.0], [1e-9, np.inf]])])
+def test_distinct_times_refuse_falling_time_and_garbled_values(data):
+    with pytest.raises(loop_benches.SimulationError):
+        loop_benches.distinct_times(data)
+
+
 def trajectory(time):
     """A replayed state: the tone, a DAC-like square wave at 16 MHz with 1 ns edges and a slow wander."""
     square = np.clip(10 * np.sin(2 * np.pi * 16e6 * time + 0.2), -1, 1)
