@@ -70,8 +70,9 @@ Resonators around the running trajectory
    of f0 moved it little. Fix: the decisions are recorded from the circuit's own closed loop, which the replay then
    follows. The unkicked replay stays within 2.3 to 3.5% of each output's peak over 1.5 us (replay_stray of the
    resonator bench). Over the ring-down's 4.4 us it strays 7.0% at ff_cold, 11.2% at ss_cold, 12.4% at ff_hot,
-   12.3% at tt and 21.6% at ss_hot, where res2's output drifts by up to 46 mV. The closed run and three replays
-   took 52 to 72 s a corner over 1.5 us and about 3 minutes over 4.4 us.
+   12.3% at tt and 21.6% at ss_hot, where res2's output drifts by up to 46 mV. In a CI run with the stock ngspice the
+   resonator bench's closed run and three replays took 260 to 291 s a corner over 1.5 us, and the ringdown bench
+   took 18 to 19 minutes a corner, most of it in its replay over 4.4 us.
 
    .. list-table:: Q at the corner's code, at rest (AC fit) and around the trajectory (resonator bench, ``signoff
       sim``, schematic)
