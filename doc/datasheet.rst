@@ -79,10 +79,10 @@ written by ``python3 -m kimbp.plots``).
 
 .. image:: resonator_tt.png
 
-The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below, from the first cut's
-op-amp (schematic, plot written by the modulator bench in the CI run of commit ebebe88). Its SNDR is 59.6 dB
-against the 56 dB of the specification, and the macro drew 11.9 mW from both supplies while converting (same run).
-The record of the rebuilt op-amp did not finish in the CI run of commit fe4d026 (README).
+The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, plot written
+by the modulator bench in the CI run of commit c91687a). Its SNDR is 65.1 dB against the 56 dB of the
+specification, and the macro drew 14.9 mW from both supplies while converting (same run). Over six start phases of
+the tone the same deck reads 59.6 to 66.1 dB (design notes, SNDR budget).
 
 .. image:: spectrum_tt.png
 

@@ -70,9 +70,9 @@ Resonators around the running trajectory
    of f0 moved it little. Fix: the decisions are recorded from the circuit's own closed loop, which the replay then
    follows. The unkicked replay stays within 2.3 to 3.5% of each output's peak over 1.5 us (replay_stray of the
    resonator bench). Over the ring-down's 4.4 us it strays 7.0% at ff_cold, 11.2% at ss_cold, 12.4% at ff_hot,
-   12.3% at tt and 21.6% at ss_hot, where res2's output drifts by up to 46 mV. In a CI run with the stock ngspice the
-   resonator bench's closed run and three replays took 260 to 291 s a corner over 1.5 us, and the ringdown bench
-   took 18 to 19 minutes a corner, most of it in its replay over 4.4 us.
+   12.3% at tt and 21.6% at ss_hot, where res2's output drifts by up to 46 mV. In the CI run of commit c91687a the
+   resonator bench's closed run and three replays took 286 to 329 s a corner over 1.5 us, and the ringdown bench
+   took 17 to 18 minutes a corner, most of it in its replay over 4.4 us.
 
    .. list-table:: Q at the corner's code, at rest (AC fit) and around the trajectory (resonator bench, ``signoff
       sim``, schematic)
@@ -560,7 +560,8 @@ Each step below is a run; the steps between the transistor blocks and the loop a
    * - The whole macro at tt, -6 dBFS on bin 257 of 1024, device noise absent
      - modulator bench, ``signoff sim`` outside CI, one run for each start phase of the tone, 0 degrees being
        the bench's own (schematic)
-     - 65.1, 65.3, 66.1, 66.0, 59.6 and 60.9 dB at 0, 60, 120, 180, 240 and 300 degrees, 14.9 mW in each
+     - 65.1, 65.3, 66.1, 66.0, 59.6 and 60.9 dB at 0, 60, 120, 180, 240 and 300 degrees, 14.9 mW in each; the
+       CI run of commit c91687a read the same 65.12 dB at 0 degrees
    * - The whole macro at tt, -6 dBFS on bin 129 of 512, whose third harmonic falls outside the band
      - the modulator bench's deck with 540 clocks, ``signoff sim`` outside CI, on the same circuit (schematic)
      - 60.1 dB on 512 samples, 14.9 mW
@@ -792,3 +793,11 @@ CI past its time limit
    psrr bench measures at rest (see the supply rejection entry), the wakeup runs are 4.2 us long and the modulator
    record 1050 clocks in place of 1100. CI of commit ebebe88 took 103 minutes and 216 CPU-minutes on 8 cores, with
    study runs sharing the machine. The modulator record, 92 minutes from 11 minutes in, is now nearly all of it.
+
+Ring-down bench past its time limit
+   A clean-clone CI run of commit b9b79c6 was stopped after the ringdown bench at ff_hot and ff_cold ran into its
+   20-minute limit. Cause: its replay around the running trajectory, a closed run and three replays of 4.4 us each,
+   had been timed in study runs that used a faster build of ngspice 45 than CI's stock one. Both builds give the
+   same figures (the tt modulator record read 65.12 dB with either), but the stock one took about five times as
+   long on these runs. Fix: the bench's limit is 40 minutes. In the CI run of commit c91687a it took 17 to 18
+   minutes a corner, and CI 46 minutes in all.

@@ -329,7 +329,9 @@ simulator's cost. The table gives each finding in the project's terms, with what
      - serious
      - Partly fixed. The distortion bench reads each op-amp's third harmonic at its -6 dBFS state amplitude, and
        its row ``distortion_hd3`` asks for 76 dB. The faster op-amp raised the worst figure at tt from 58.3 to 69.1
-       dB. The SNDR budget from the ideal loop to the transistors is open.
+       dB, and function_tt from 59.6 to 65.1 dB (59.6 to 66.1 dB over six start phases of the tone). The SNDR
+       budget in the design notes runs from the ideal loop to the transistors; its steps for DAC timing and the
+       quantizer are not separated yet.
      - distortion bench at every corner; the modulator bench.
    * - R12
      - Power-down current of 5.54 uA at ff_hot, 0.80 uA of each op-amp's 1.08 uA through the first-stage clamps.

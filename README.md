@@ -20,24 +20,23 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
 estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
-figures are the worst over the five corners of the CI run of commit fe4d026 (`.ci/run` on a clean clone, which runs
-`signoff run signoff/kimbp.toml`). The wakeup runs at chgtol 1e-15 came after that run and are the study runs named
-in the design notes.
+figures are the worst over the five corners of the CI run of commit c91687a (`.ci/run` on a clean clone, which runs
+`signoff run signoff/kimbp.toml`).
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | tuning, f0 error at the corner's code | at most 1% | 0.22% | tt, code 99 | trim | met |
-| q, lower of the two resonators, mid and trimmed code, at rest and around the running trajectory | at least 40 | 41.9 | ss_cold, res2 at mid code, at rest (around the trajectory 46.8 to 75.7 at tt, ss_cold and ff_cold) | resonator | not measured at ss_hot and ff_hot, where the replay finds no clean ring; pending |
-| no_oscillation, decay ratio over 3 us | at most 0.95 | 0.725 | ss_hot, code 8 | ringdown | met |
-| psrr at 8 MHz, referred to the input, balanced rest state | at least 40 dB | 180.9 dB | ff_hot (181 to 190 dB, the numerical residue of a symmetric netlist) | psrr | met; the state is not yet a bench-checked stand-in for the running loop, pending |
+| q, lower of the two resonators, mid and trimmed code, at rest and around the running trajectory | at least 40 | 41.9 | ss_cold, res2 at mid code, at rest (around the trajectory 46.3 to 364 at the corners' codes) | resonator | met |
+| no_oscillation, decay ratio over 3 us, at rest and around the running trajectory | at most 0.95 | 0.864 | ss_hot, code 8, around the trajectory (0.725 at rest) | ringdown | met |
+| psrr at 8 MHz, referred to the input, balanced rest state | at least 40 dB | 178.6 dB | tt (179 to 188 dB, the numerical residue of a symmetric netlist) | psrr | met; the state is not yet a bench-checked stand-in for the running loop, pending |
 | psrr_mismatch, 30 samples at tt | at least 40 dB | 39.5 dB | tt, sample 26 (39.5 to 65.3 dB, one below 40) | psrr | missed, pending |
-| wakeup, release to envelope within 10% | at most 2 us | 1.25 us | tt (ss_cold 1.20, ss_hot 1.19, ff_hot 1.22 us), study runs at chgtol 1e-15; ff_cold 1.20 us in CI at 3e-15 | wakeup | met in the study runs; in CI at 3e-15 the ss_hot run stopped |
+| wakeup, release to envelope within 10% | at most 2 us | 1.25 us | tt (1.19 to 1.25 us over the five corners) | wakeup | met |
 | function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
 | powerdown, supply current with the tune pins counted | at most 5 uA | 5.39 uA | ff_hot, mid code (1.95 uA into the tune pins) | powerdown | missed, pending |
 | stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 76.6 deg | ss_cold | stability | met |
 | stability_cm, phase margin, same codes | at least 45 deg | 76.0 deg | ff_hot | stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | not measured | tt, code 99 | modulator | not measured in this run: the record ran past the bench's 112 minutes while study runs shared the machine; a 540-clock study run of the same deck (bin 129 of 512, outside CI) read 60.1 dB on 512 samples |
-| power | at most 18 mW | not measured | tt, same run | modulator | not measured in this run, as function_tt; the 540-clock study run read 14.9 mW |
+| function_tt, 1024-sample SNDR | at least 56 dB | 65.1 dB | tt, code 99 (59.6 to 66.1 dB over six start phases of the tone, study runs in the design notes) | modulator | met |
+| power | at most 18 mW | 14.9 mW | tt, same run | modulator | met |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
 | gm_startup, gm-tracking bias running after power-up and pd release (project row) | at least 25 mV | 50.4 mV | ss_cold | startup | met |
 | distortion_hd3, third harmonic at the -6 dBFS state amplitudes (project row) | at least 76 dB down | 58.2 dB | ss_hot, mid code (tt 69.1, ff_cold 78.9 dB) | distortion | missed, pending |
@@ -77,13 +76,11 @@ nothing else running). The charge tolerance carries the transients through the l
 ngspice stopped them with the default one (see `doc/design_notes.rst`). The loop-filter benches take one transient
 operating point per bench and start every later run's Newton from its node voltages, so a trim run takes about 2 s.
 
-`.ci/run` prints each bench run's wall time and the CPU time of the whole run. On commit fe4d026 it took 114
-minutes on 8 cores and 248 CPU-minutes, with study runs of the crossings, the mismatch samples and the wakeup
-stop sharing the machine for most of it, and it failed: the modulator record ran past the bench's 112 minutes, and
-the ss_hot wakeup stopped (design notes). The wakeup runs took 290 to 318 s per simulated microsecond there, against
-149 s at tt with less beside them. On commit ebebe88, with fewer study runs beside it, CI took 103 minutes and the
-modulator 167 s per simulated microsecond. The 100 s per microsecond, 75 minutes and 200 CPU-minutes aimed at are
-still open.
+`.ci/run` prints each bench run's wall time and the CPU time of the whole run. On commit c91687a, with nothing else
+running, it took 46 minutes on 8 cores and 238 CPU-minutes. The modulator bench took 45.8 minutes at 83 s per
+simulated microsecond, the ringdown bench 17 to 18 minutes a corner, most of it in its replay around the running
+trajectory, and the wakeup bench 8 to 9 minutes a corner at 109 to 126 s per simulated microsecond, with the other
+benches beside it. The 100 s per microsecond and 75 minutes aimed at are met; the 200 CPU-minutes are not.
 
 ## Ports
 
