@@ -50,7 +50,8 @@ def source(name, value):
     return ("b" if value.lstrip().startswith("v=") else "v") + name
 
 
-def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None, drivers=False):
+def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None, drivers=False,
+                closed=False):
     """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the quantizer's
     preamp as the load on the summing node, bias and pdnet from bench levels. With no decisions given, d and db
     both sit at 0.7 vdd, where both switches of every DAC carry half of its current in saturation: each virtual
@@ -61,9 +62,20 @@ def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, d
     behavioural source.
 
     With drivers, decisions drive the inputs nd and ndb of the quantizer's output inverters, which drive d and db
-    and carry its sense inverters and the dout buffer as their loads."""
+    and carry its sense inverters and the dout buffer as their loads.
+
+    Closed, the quantizer decides and drives d and db, clocked from 32 MHz through the sequencer's output gate
+    with its samples at 0.5, 1.5, ... clocks, as in the loop model."""
     decisions = decisions or {"d": BALANCED, "db": BALANCED}
-    if drivers:
+    load = ["xload sump sumn prep pren nbias pd_analog vdda 0 preamp"]
+    if closed:
+        high = PERIOD / 2 - 100e-12
+        clock = f"pulse(0 {{vddd}} {PERIOD / 2 - 50e-12:.4e} 100p 100p {high:.4e} {PERIOD:.6e})"
+        driving = [f"vclock clock_source 0 {clock}", "rclock clock_source clock 50",
+                   "xclock clk_q 0 clock vddd 0 sg13g2_nor2b_1"]
+        load = ["xquantizer sump sumn clk_q d db qreset nbias pd_analog vdda 0 quantizer",
+                "xdout dout d vddd 0 sg13g2_buf_4"]
+    elif drivers:
         driving = [f"vnd nd_source 0 {decisions['d']}", "rnd nd_source nd 50",
                    f"vndb ndb_source 0 {decisions['db']}", "rndb ndb_source ndb 50",
                    "xbufd d nd vdda 0 sg13g2_inv_8", "xbufdb db ndb vdda 0 sg13g2_inv_8",
@@ -73,12 +85,12 @@ def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, d
         driving = [f"vd d_source 0 {decisions['d']}", "rd d_source d 50",
                    f"vdb db_source 0 {decisions['db']}", "rdb db_source db 50"]
     return "\n".join([
-        supplies(digital=drivers, ac_supply=ac_supply), bias_block(), tune_sources(code),
+        supplies(digital=drivers or closed, ac_supply=ac_supply), bias_block(loop_en=closed), tune_sources(code),
         f"{source('inp', inputs[0])} inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
         f"{source('inn', inputs[1])} inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
         *driving,
         f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
-        "xload sump sumn prep pren nbias pd_analog vdda 0 preamp",
+        *load,
     ])
 
 
@@ -256,6 +268,7 @@ COLUMNS = {"res1": 1, "res2": 3}
 # Volts per side. At tt, code 99, they ring res1 at 6 mV and res2 at 13 mV differential, 4% and 3% of the
 # trajectory's peak, and twice these kicks moved the fitted Q by less than 1%.
 KICKS = {"res1": 0.025, "res2": 0.05}
+RING_START = REPLAY_KICK + KICK_WIDTH + 30e-9
 
 # The replay runs open loop, and res2 compresses where it drifts from the recorded trajectory. The record stops at
 # 1.5 us, which leaves the ring fit 1.2 us.
@@ -308,31 +321,17 @@ def distinct_times(data):
 
 
 def running_circuit(code, kick=None, drive=None):
-    """The loop filter against the replay tone, with a kick into res1 (through the input) or res2 (through 12 kOhm
-    into its first virtual grounds). Without drive it runs closed through the quantizer, clocked from 32 MHz
-    through the sequencer's output gate. With drive, the recorded inputs nd and ndb of the quantizer's output
-    inverters drive them, which replays the closed run's decisions. A run without a kick has both kicks at zero, so
-    that its deck differs from a kicked one only in that value."""
+    """The loop filter against the replay tone, with a kick into res1 (through the input) or res2 (through 12 kOhm into
+    its first virtual grounds). Without drive it runs closed through the quantizer. With drive, the recorded inputs
+    nd and ndb of the quantizer's output inverters drive them, which replays the closed run's decisions. A run
+    without a kick has both kicks at zero, so that its deck differs from a kicked one only in that value."""
     amplitude = loop.FULL_SCALE * 10 ** (REPLAY_LEVEL / 20) / 2
     heights = {"res1": 0.0, "res2": 0.0}
     if kick is not None:
         heights[kick[0]] = kick[1]
     pulse = "pulse(0 {:.4g} " + f"{REPLAY_KICK:.4e} 1n 1n {KICK_WIDTH:.4e} 1)"
     inputs = ("v=v(tonep)+v(kickp)", "v=v(tonen)+v(kickn)")
-    if drive is None:
-        high = PERIOD / 2 - 100e-12
-        # samples at 0.5, 1.5, ... clocks, as in the loop model
-        body = "\n".join([
-            supplies(digital=True), bias_block(loop_en=True), tune_sources(code),
-            f"{source('inp', inputs[0])} inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
-            f"{source('inn', inputs[1])} inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
-            f"vclock clock_source 0 pulse(0 {{vddd}} {PERIOD / 2 - 50e-12:.4e} 100p 100p {high:.4e} {PERIOD:.6e})",
-            "rclock clock_source clock 50", "xclock clk_q 0 clock vddd 0 sg13g2_nor2b_1",
-            f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
-            "xquantizer sump sumn clk_q d db qreset nbias pd_analog vdda 0 quantizer",
-            "xdout dout d vddd 0 sg13g2_buf_4"])
-    else:
-        body = loop_filter(code, inputs=inputs, decisions=drive, drivers=True)
+    body = loop_filter(code, inputs=inputs, decisions=drive, drivers=drive is not None, closed=drive is None)
     return body + "\n" + "\n".join([
         f"vtonep tonep 0 sin(0 {-amplitude:.5f} {REPLAY_TONE / PERIOD:.6e} 0 0 0)",
         f"vtonen tonen 0 sin(0 {amplitude:.5f} {REPLAY_TONE / PERIOD:.6e} 0 0 0)",
@@ -382,7 +381,7 @@ def replay(sim, code, tag, stop=REPLAY_STOP):
     for resonator, column in COLUMNS.items():
         kicked = records[resonator]
         fits[resonator] = kicked_ring((base[:, 0], base[:, column]), (kicked[:, 0], kicked[:, column]),
-                                      REPLAY_KICK + KICK_WIDTH + 30e-9)
+                                      RING_START)
     return fits, stray
 
 
@@ -394,12 +393,11 @@ def running_ringdown(sim, code, tag):
     """Decay ratio of each resonator's kicked ring around the running trajectory, the worse of the two, and the
     replay's stray from the closed run. Each kicked replay less the unkicked one is read per side from the end of
     the kick, as decay_ratio reads a free ring."""
-    kick_end = REPLAY_KICK + KICK_WIDTH + 30e-9
-    records, stray = replay_records(sim, code, tag, kick_end + 4.1e-6, RINGDOWN_KICKS)
+    records, stray = replay_records(sim, code, tag, RING_START + 4.1e-6, RINGDOWN_KICKS)
     base = records["base"]
     ratios = []
     for resonator, column in COLUMNS.items():
         kicked = records[resonator]
         grid, ring, _ = difference((base[:, 0], base[:, column]), (kicked[:, 0], kicked[:, column]))
-        ratios.append(decay_ratio(grid, ring / 2, kick_end))
+        ratios.append(decay_ratio(grid, ring / 2, RING_START))
     return max(ratios), stray
