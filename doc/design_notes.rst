@@ -794,6 +794,13 @@ CI past its time limit
    record 1050 clocks in place of 1100. CI of commit ebebe88 took 103 minutes and 216 CPU-minutes on 8 cores, with
    study runs sharing the machine. The modulator record, 92 minutes from 11 minutes in, is now nearly all of it.
 
+Repeated time points in the replay's records
+   At ss, -20 C, 1.32 V the resonator and ringdown benches stopped with "record is not finite or its time does not
+   rise" (``signoff sim`` of the crossings). Cause: ngspice wrote one time point twice in the unkicked replay's
+   record, at a breakpoint of the recorded drive near 1.03 us, and the difference of two records refuses time that
+   does not rise. Fix: the replay drops the earlier row of each repeated time point and still refuses time that
+   falls or a value that is not finite. Both benches then ran at that crossing.
+
 Ring-down bench past its time limit
    A clean-clone CI run of commit b9b79c6 was stopped after the ringdown bench at ff_hot and ff_cold ran into its
    20-minute limit. Cause: its replay around the running trajectory, a closed run and three replays of 4.4 us each,
