@@ -1,5 +1,5 @@
 #!/bin/sh
-# usage: tests/sequencer/run.sh [rtl|gate]
+# usage: tests/sequencer/run.sh [rtl|gate] [design file in place of the view's own]
 set -eu
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -12,6 +12,11 @@ case "${1:-rtl}" in
     gate) design=$root/build/sequencer/sequencer.v ;;
     *) echo "unknown view $1" >&2; exit 2 ;;
 esac
+design=${2:-$design}
+[ -f "$design" ] || { echo "missing design: $design" >&2; exit 1; }
+for tool in iverilog vvp; do
+    command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+done
 
 # Icarus prints a "sorry" for each edge-sensitive ifnone path in the kit's cell
 # models and then ignores the path, so its messages go to a log.

@@ -3,6 +3,7 @@
 module sequencer_tb;
 
     localparam real PERIOD = 31.25;
+    localparam int LONG_RUN = 5000;
 
     logic clk = 1'b0;
     logic pd;
@@ -16,6 +17,11 @@ module sequencer_tb;
     int clock_rises = 0;
     logic [4:0] outputs;
     logic [2:0] settle_then;
+    realtime raised;
+    int clk_rises_then;
+    int clk_q_rises_then;
+    int enable_changes;
+    logic watching = 1'b0;
 
     sequencer dut (
         .clk(clk), .pd(pd), .bias_en(bias_en), .int_reset(int_reset),
@@ -27,6 +33,8 @@ module sequencer_tb;
     always @(posedge clk) edges++;
     always @(posedge clk_q) clk_q_rises++;
     always @(posedge dut.clock) clock_rises++;
+    always @(bias_en or int_reset or loop_en or ready)
+        if (watching) enable_changes++;
 
     task automatic check(input logic condition, input string what);
         if (condition !== 1'b1) begin
@@ -48,12 +56,10 @@ module sequencer_tb;
         check({bias_en, int_reset, loop_en, clk_q, ready} === 5'b01000, {"held down ", where});
     endtask
 
-    // Release pd at a given delay after a clk rise, then follow every clk rise.
-    task automatic wake(input real delay);
+    // Release pd now, then follow every clk rise.
+    task automatic release_now();
         int start;
         int rises;
-        @(posedge clk);
-        #(delay);
         rises = clk_q_rises;
         pd = 1'b0;
         start = edges;
@@ -74,6 +80,12 @@ module sequencer_tb;
         repeat (2) @(posedge clk);
         #1;
         check(dut.settle === settle_then, "settling count stopped");
+    endtask
+
+    task automatic wake(input real delay);
+        @(posedge clk);
+        #(delay);
+        release_now();
     endtask
 
     task automatic power_down(input string where);
@@ -134,7 +146,7 @@ module sequencer_tb;
         #7;
         wake(9.0);
 
-        // pd raised after each step of the wake-up and held for a few clocks
+        // pd raised after each step of the wake-up, held for exactly three clocks and released
         for (int steps = 1; steps <= 12; steps++) begin
             @(negedge clk);
             #3;
@@ -144,12 +156,35 @@ module sequencer_tb;
             pd = 1'b0;
             repeat (steps) @(posedge clk);
             #2;
+            raised = $realtime;
             power_down($sformatf("after %0d clocks of wake-up", steps));
             repeat (3) @(posedge clk);
             #1;
             expect_down($sformatf("three clocks after %0d clocks of wake-up", steps));
-            wake(20.0);
+            #1;
+            check($realtime - raised == 3 * PERIOD, "pd held for three clocks");
+            release_now();
         end
+
+        // long run: clk_q follows clk and nothing else moves
+        clk_rises_then = edges;
+        clk_q_rises_then = clk_q_rises;
+        enable_changes = 0;
+        watching = 1'b1;
+        for (int n = 0; n < LONG_RUN; n++) begin
+            @(posedge clk);
+            #1;
+            check(clk_q === 1'b1, "clk_q high in the long run");
+            @(negedge clk);
+            #1;
+            check(clk_q === 1'b0, "clk_q low in the long run");
+        end
+        watching = 1'b0;
+        check(edges - clk_rises_then == LONG_RUN, "clk rises in the long run");
+        check(clk_q_rises - clk_q_rises_then == LONG_RUN, "clk_q rises in the long run");
+        check(enable_changes == 0, "bias_en, int_reset, loop_en and ready steady in the long run");
+        check({bias_en, int_reset, loop_en, ready} === 4'b1011, "awake after the long run");
+        count_unknown();
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
