@@ -1,0 +1,5 @@
+# the SDC again, now that the tree is built
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+repair_timing_helper
+detailed_placement
