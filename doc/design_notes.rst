@@ -356,6 +356,69 @@ Power-down leak of 240 uA at ff_hot
    divider opens at the top through a PMOS, so vcm falls to vss, and two PMOS clamps tie the output gates to
    vdda in pd.
 
+Sequencer verification and flow
+-------------------------------
+
+The sequencer bench (``tests/sequencer/bench.sh``) runs the self-checking Icarus bench on the RTL and on the
+netlist of ``make sequencer`` with the kit's cell models, and adds the failed checks and the unknown outputs of the
+two views. Starting with pd high, it checks bias_en, int_reset, loop_en, clk_q and ready after every clock edge of a
+release at six phases of clk, on power-down entry with clk low and with clk high, on a pd pulse during the settling
+count, and on pd raised after each of the first 12 clocks of a wake-up, held for exactly three clocks and released.
+It ends with 5000 clocks of operation in which clk_q must follow clk and no other output may move. The bench drives
+the sequencer from its own stimulus; the check around the model comes with the model.
+
+The flow (``flow/sequencer.sh``) runs OpenROAD-flow-scripts on the RTL at 32 MHz with the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty of sg13g2_stdcell, repairs timing after the clock tree is built, and routes the block in
+a 60 um core of a 95 um die. Its violations are the detailed router's last count, the antenna check after it and
+the kit's KLayout deck on the GDS without the density rules. Each corner's slack is then read with that corner's
+Liberty alone, the routed parasitics and the SDC's 5% early and late derate. pd is asynchronous and keeps a setup
+bound of one period with no hold check, and the four enables have an output delay of a fifth of a period. The flow
+synthesises the RTL itself into 19 cells, whose combinational gates differ from those of the 19-cell netlist that
+``make sequencer`` writes for the SPICE benches.
+
+.. list-table:: Sequencer figures (``signoff sim`` of the sequencer and sequencer_flow benches at commit a6e7c8d)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - failed checks, RTL and netlist
+     - 0
+     - 0
+   * - unknown outputs, RTL and netlist
+     - 0
+     - 0
+   * - routing and DRC violations (router, antenna, KLayout deck)
+     - 0 (0, 0, 0)
+     - 0
+   * - global density items of the KLayout deck
+     - 15
+     - not judged on the block
+   * - worst slack at the slow corner (setup, hold)
+     - 0.293 ns (23.752, 0.293)
+     - at least 0
+   * - worst slack at the fast corner (setup, hold)
+     - 0.124 ns (24.467, 0.124)
+     - at least 0
+
+The flow took about 50 s on one thread, the bench under 1 s. The planted logic fault
+(``tests/faults/clk_q_gate_only.patch``) takes clk_q from the loop's clock gate alone. In a patched copy rebuilt with
+``make sequencer`` the bench read 4 failed checks, 2 in each view: clk_q stayed high after pd rose with clk high.
+
+Power grid on a small core
+   With a core utilisation of 20% the core was 49 um wide and the stock grid stopped the floorplan (PDN-0185),
+   because its TopMetal1 straps need 53.6 um with their offset. Fix: a fixed core of 60 um in a die of 95 um.
+
+Global density rules on the block alone
+   The kit's deck reported 15 items on the routed block, each a global density or fill-coverage rule over the whole
+   die (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). These rules hold for a chip with its fill, and the
+   block is 95 um wide inside the macro. Fix: the figure counts the deck with its density rules switched off, and the
+   flow prints the density items apart. They are still to be met with the chip's fill.
+
+Three-clock hold read 10 ps long
+   The bench's check that pd was held for exactly three clocks failed 12 times on the unchanged sequencer. Cause: the
+   time of pd's rise was taken after the 10 ps wait in the power-down task. Fix: it is taken before pd rises.
+
 Whole macro
 -----------
 
