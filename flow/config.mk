@@ -21,8 +21,7 @@ export PLACE_DENSITY = 0.5
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# The stock flow repairs timing before the SDC's port delays count from the built tree, so timing is repaired after
-# the tree instead.
+# Timing is repaired once the tree is built, with the SDC read again and its clocks propagated.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(KIMBP_ROOT)/flow/post_cts.tcl
 
@@ -30,5 +29,5 @@ export POST_CTS_TCL = $(KIMBP_ROOT)/flow/post_cts.tcl
 export MAKE_TRACKS = $(KIMBP_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(KIMBP_ROOT)/flow/fastroute.tcl
 
-# Decap cells placed before detailed routing are not clean.
+# no decap cells in the fill, which comes after detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

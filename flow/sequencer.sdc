@@ -7,11 +7,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-# about one kit inverter and its wire in the macro
+# 10 fF, about one kit inverter and its wire in the macro
 set_load 0.01 [all_outputs]
 
-# pd is asynchronous to clk: its release passes the two-stage synchroniser, and its assertion resets every flop
-# and stops both clocks at once. Its paths keep a setup bound of one period and have no hold check.
+# pd is asynchronous to clk: its release passes the two-stage synchroniser and its assertion resets every flop
+# at once. Its paths keep a setup bound of one period and have no hold check.
 set_input_delay 0 -clock clk [get_ports pd]
 set_false_path -hold -from [get_ports pd]
 
