@@ -376,7 +376,7 @@ bound of one period with no hold check, and the four enables have an output dela
 synthesises the RTL itself into 19 cells, whose combinational gates differ from those of the 19-cell netlist that
 ``make sequencer`` writes for the SPICE benches.
 
-.. list-table:: Sequencer figures (``signoff sim`` of the sequencer and sequencer_flow benches at commit a6e7c8d)
+.. list-table:: Sequencer figures (``signoff sim`` of the sequencer and sequencer_flow benches at commit b3d4c1c)
    :header-rows: 1
 
    * - Figure
