@@ -34,7 +34,7 @@ build/sequencer/sequencer.v build/sequencer/sequencer.spice &: rtl/sequencer.sv 
 	@mkdir -p build/sequencer
 	yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
 
-.PHONY: setup loop probe test modulator crossed robustness swing
+.PHONY: setup loop probe test modulator crossed robustness swing psrr-running
 
 setup: $(VENV)/installed
 
@@ -89,3 +89,8 @@ modulator: setup all probe
 # resonator f0 and Q against swing, outside CI
 swing: setup all probe
 	@for corner in tt ss_cold; do $(WITH_VENV) signoff sim benches/swing.toml swing --corner $$corner || exit 1; done
+
+# supply rejection of the running loop at tt and ff_hot, 30 mV on vdda at 7.969 MHz, outside CI
+psrr-running: setup all probe
+	$(WITH_VENV) signoff sim benches/psrr_running.toml psrr_running --corner tt,ff_hot -j 2 \
+		--out build/signoff/psrr_running

@@ -86,9 +86,11 @@ def reference_current():
     return current
 
 
-def supplies(digital=False, pd=0.0, ac_supply=0.0):
-    """vdda (and vddd) through 0.2 Ohm, iref from a 10 MOhm-backed source, pd through 50 Ohm."""
-    lines = [f"vsupply vdda_source 0 dc {{vdd}} ac {ac_supply}", "rsupply vdda_source vdda 0.2",
+def supplies(digital=False, pd=0.0, ac_supply=0.0, ripple=None):
+    """vdda (and vddd) through 0.2 Ohm, iref from a 10 MOhm-backed source, pd through 50 Ohm. ripple, as
+    (amplitude, frequency), puts a sine on vdda in transients."""
+    wave = "" if ripple is None else f" sin({{vdd}} {ripple[0]:.5g} {ripple[1]:.7e})"
+    lines = [f"vsupply vdda_source 0 dc {{vdd}} ac {ac_supply}{wave}", "rsupply vdda_source vdda 0.2",
              f"iref 0 iref_pin dc {reference_current():.6g}", "riref iref_pin 0 10meg"]
     if digital:
         lines += ["vdigital vddd_source 0 {vddd}", "rdigital vddd_source vddd 0.2"]

@@ -24,15 +24,15 @@ SOLVER = "klu trtol=15 chgtol={chgtol}"
 OUTPUTS = ("o1", "o2", "o3", "o4")
 
 
-def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0):
+def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0, ripple=None):
     """kimbp with the sequencer: 32 MHz clock and pd through 50 Ohm with 100 ps edges, a tone on vcm through
-    50 Ohm, dout loaded by a kit buffer on vddd."""
+    50 Ohm, dout loaded by a kit buffer on vddd. ripple, as (amplitude, frequency), puts a sine on vdda."""
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20) / 2
     high = PERIOD / 2 - 100e-12
     saves = " ".join(f"xkimbp.xloop.{name}p xkimbp.xloop.{name}n" for name in OUTPUTS)
     differences = " ".join(f"(v(xkimbp.xloop.{name}p)-v(xkimbp.xloop.{name}n))" for name in OUTPUTS)
     return "\n".join([
-        supplies(digital=True), tune_sources(code),
+        supplies(digital=True, ripple=ripple), tune_sources(code),
         f"vclk clk_source 0 pulse(0 {{vddd}} 0 100p 100p {high:.4e} {PERIOD:.6e})", "rclk clk_source clk 50",
         f"vpd pd_source 0 pwl(0 {{vddd}} {release:.4e} {{vddd}} {release + 100e-12:.4e} 0)", "rpd pd_source pd 50",
         f"vinp inp_source vcm sin(0 {amplitude:.5f} {tone:.6e} 0 0 {phase_deg})", "rinp inp_source inp 50",

@@ -98,3 +98,36 @@ def sndr_short_record(samples, tone, band):
     if noise <= 0 or power <= 0:
         raise MeasurementError("no signal or no noise in band")
     return 10 * np.log10(power / noise)
+
+
+def supply_spur(with_ripple, without, tone_bin, spur_bin):
+    """The power at spur_bin relative to the tone at tone_bin, in dBc, of the record with a supply ripple, of the
+    record without it, and of the spur resolved by their difference (None where the ripple record's bin is not
+    above the other's).
+
+    Both records are read through a periodic Hann window, which puts a tone on a whole bin into that bin and its
+    two neighbours only, so the two bins must lie at least two bins apart. The loop's noise at the spur's bin is
+    independent between the records and of equal mean power, so the difference of the two bins' powers leaves the
+    spur's power."""
+    records = [_clean(record, 64) for record in (with_ripple, without)]
+    count = records[0].size
+    if records[1].size != count:
+        raise MeasurementError(f"records of {count} and {records[1].size} samples")
+    bins = []
+    for value in (tone_bin, spur_bin):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 < value < count // 2:
+            raise MeasurementError(f"bin {value!r} is not a whole bin inside (0, {count // 2})")
+        bins.append(int(value))
+    if abs(bins[0] - bins[1]) < 2:
+        raise MeasurementError(f"spur bin {spur_bin} lies under the window's main lobe of the tone at {tone_bin}")
+    window = np.hanning(count + 1)[:-1]
+    relative = []
+    for record in records:
+        spectrum = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
+        if spectrum[bins[0]] <= 0:
+            raise MeasurementError("no tone in a record")
+        relative.append(spectrum[bins[1]] / spectrum[bins[0]])
+    spur = relative[0] - relative[1]
+    with np.errstate(divide="ignore"):
+        return (float(10 * np.log10(relative[0])), float(10 * np.log10(relative[1])),
+                float(10 * np.log10(spur)) if spur > 0 else None)

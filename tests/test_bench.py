@@ -18,3 +18,10 @@ def test_reference_current_refuses_a_value_not_in_amperes(monkeypatch, value):
     monkeypatch.setenv("SIGNOFF_IREF", value)
     with pytest.raises(SimulationError):
         supplies()
+
+
+def test_supply_ripple_is_a_sine_on_vdda_only_when_asked(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IREF", raising=False)
+    assert "sin(" not in supplies(digital=True)
+    line = supplies(digital=True, ripple=(0.03, 7.96875e6)).splitlines()[0]
+    assert line == "vsupply vdda_source 0 dc {vdd} ac 0.0 sin({vdd} 0.03 7.9687500e+06)"
