@@ -47,7 +47,7 @@ T {shortened by the switch resistance} 990 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -150 0 0 {name=R3 w=2e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -180 0 1 {name=l21 lab=vcm}
 C {lab_pin.sym} 900 -120 0 1 {name=l22 lab=vss}
-T {half of about 16 kohm, eight times the first cut's, so that C1 filters vcm} 990 -170 0 0 0.2 0.2 {}
+T {half of about 34 kohm, eight times the first cut's, so that C1 filters vcm} 990 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=M5 l=0.13u w=25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l23 lab=vdda}
 C {lab_pin.sym} 860 0 0 0 {name=l24 lab=bias_off}
@@ -68,7 +68,7 @@ T {switch driver} 970 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -150 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1300 -180 0 1 {name=l27 lab=vcm}
 C {lab_pin.sym} 1300 -120 0 1 {name=l28 lab=vss}
-T {10 pf, about 40 ns with the divider, which takes 7 db off the vdda ripple on vcm at 8 mhz} 1390 -170 0 0 0.2 0.2 {}
+T {10 pf, about 80 ns with the divider, which passes a tenth of the vdda ripple to vcm at 8 mhz} 1390 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 -300 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1700 -330 0 1 {name=l29 lab=nbias}
 C {lab_pin.sym} 1700 -270 0 1 {name=l30 lab=vss}
