@@ -160,7 +160,8 @@ Supply rejection in a state the loop never holds
    with 30 mV on vdda at bin 254, 7.94 MHz, schematic) shows no spur: the bitstream's bin at the ripple reads
    -94.6 dBc against -61 to -89 dBc in the neighbouring band bins off the tone, and the SNDR reads 60.4 dB. A spur
    below the highest of them puts the running loop's rejection above about 43 dB, where the held state's 26 dB
-   would have put it near -44 dBc. Open: that check as a bench of the configuration, and on the mismatch samples.
+   would have put it near -44 dBc. That check is now ``make psrr-running`` (Supply rejection of the running loop
+   under Whole macro); it has not run on the mismatch samples.
 
 Op-amp
 ------
@@ -272,7 +273,8 @@ Power-down current through the first-stage clamps
    At ff_hot each op-amp drew about 1.08 uA in power-down, 0.80 uA of it through the clamps that tie the first
    stage's outputs to vdda, across the cascodes and out through the tail. Fix: a pdb-gated NMOS footer of 40 um
    under the first-stage tail, which drops about 2.8 mV in operation at ss_cold. vdda then carries 2.75 uA at
-   ff_hot in all (powerdown bench, schematic), and the tune pins 1.95 uA more (Power-down under Whole macro).
+   ff_hot in all (powerdown bench, schematic), and the tune pins 1.95 uA more at mid code (see Tune pins in
+   power-down).
 
 Capacitor bank
 --------------
@@ -326,8 +328,87 @@ Bias, power-down and sequencer
 ------------------------------
 
 vcm 1.7 mV high
-   The power-down switch's 75 Ohm sits in the divider's bottom leg. Fix: the bottom rppd is 14.45 um long, not
-   15 um.
+   The power-down switch's 75 Ohm sits in one leg of the divider. Fix: that leg's rppd is 0.55 um shorter than
+   the other's (119.45 um against 120 um since the vcm filter).
+
+Tune pins in power-down
+   At ff_hot the tune pins carried 1.95 uA in power-down at mid code (powerdown bench, schematic), which counts as
+   supply current. Cause: the bank switches held their gates at vdda while the loop filter sat at vss, and the
+   gate current of the wide switches flowed from the pins. Fix: a transmission gate and a pull-down per bit at the
+   top level, 24 transistors, which pass each bit at full swing in operation and pull every switch gate to vss in
+   power-down. The NMOS pass devices take bias_en, so the gate needs no inverter. At ff_hot and the corner's code
+   the tune pins then carry 0.04 uA (powerdown bench), and bit 7's switch gates settle within 40 ns of bias_en at
+   ss_cold with every bit high, 250 ns before loop_en (study deck of the macro, schematic).
+
+Power-down current by block
+   The powerdown bench runs the trim search first and holds the tune pins at the corner's own code. At ff_hot,
+   code 201, it reads 3.48 uA: 2.75 uA from vdda, 0.69 uA from vddd and 0.04 uA into the tune pins (``signoff
+   sim``, schematic). A study copy of its deck with a zero-volt source in each block's supply gives the split
+   below, with the clock running into clk as in the bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Supply
+        - Current (uA)
+      * - Op-amps, four
+        - vdda
+        - 1.82
+      * - gm-tracking bias
+        - vdda
+        - 0.41
+      * - Quantizer
+        - vdda
+        - 0.20
+      * - pdnet
+        - vdda
+        - 0.15
+      * - DACs
+        - vdda
+        - 0.09
+      * - Bias and vcm divider
+        - vdda
+        - 0.08
+      * - Bank keepers and tune gating wells
+        - vdda
+        - below 0.001
+      * - Sequencer
+        - vddd
+        - 0.66
+      * - dout buffer, and the bench's load buffer
+        - vddd
+        - 0.021 and 0.005
+      * - Tune gating, into the tune pins
+        - tune pins
+        - 0.04
+
+   With the clock stopped the sequencer draws 0.21 uA and vddd 0.24 uA in all, so the clock's edges on the clock
+   gate's latch cost 0.45 uA.
+
+Supply ripple on vcm
+   The psrr bench read 39.5 to 65.3 dB over the 30 samples at tt, one below 40 dB (sample 26). Cause: vcm came from
+   a divider of about 1 kOhm with 5 pF, a pole near 33 MHz, so half of the ripple on vdda reached vcm, which biases
+   the inputs and the op-amps' common mode, and mismatch converted it. In study copies of the psrr decks of the 30
+   samples, vcm held by 1 uF raised the worst sample to 49.5 dB and sample 26 from 39.5 to 55.9 dB, while pbias
+   tied to vdda by 1 uF left sample 26 at 39.5 dB: the DACs' PMOS half-sources already take their gate from a
+   diode to vdda, so their gate ripple follows their source. Fix: a divider eight times longer, about 34 kOhm in
+   all, with 10 pF, about 80 ns. At 8 MHz vcm then carries 0.10 of the ripple on vdda against 0.48 (AC of the
+   psrr deck at tt). The 30 samples at tt read 47.3 to 75.5 dB and the nominal circuit 186 dB, numerical residue
+   (psrr bench, ``signoff sim --samples 30``, schematic). 20 pF read 48.3 dB at the worst sample in a study copy,
+   and was left for the slower start of vcm. The divider draws about 0.25 mA less (vdda current at tt in the
+   resonator bench's operating point, 12.15 mA against 12.40 mA), and vcm at tt reads 0.5994 V against 0.5972 V.
+   The DACs are unchanged. At tt the trim bench still picks code 99 (0.22%), the resonator bench's lowest Q reads
+   58.08 against 58.26 and the gm-tracking bias starts with 70.9 mV across its resistor (startup bench). vcm now
+   takes longer to rise after bias_en, which moved the wake-up at ss_cold from 1.197 to 1.259 us, and tt reads
+   1.241 us (wakeup bench) against 1.25 us in the CI run of commit c91687a. Each figure is from ``signoff sim``,
+   schematic; the resonator and ss_cold wake-up figures before the change are from a copy of the tree without it.
+
+   At ff_hot the 30 samples read 37.2 to 58.1 dB, against 32.4 to 53.7 dB with the first cut's divider in study
+   copies; the psrr_mismatch row is judged at tt. In study copies of four of the lowest samples at ff_hot with
+   every block but one on a clean supply, the op-amps alone read 40.2 to 41.9 dB, the bias cell with the DACs
+   40 to 43 dB, of which vcm is nearly all, and the gm-tracking bias 45.7 to 50.9 dB. The op-amps' own rejection
+   of common-mode supply ripple is the next step toward 50 dB.
 
 ready merged into loop_en
    Yosys merged the ready and loop_en registers, and a port-to-port assignment has no SPICE form. Fix: ready is
@@ -371,6 +452,60 @@ Noise notch above the band
    does in operation. The trim bench checks that state against each resonator's ring with alternating decisions at
    every corner's code. The tt code moved from 89 to 100, and the modulator record read 59.4 dB (modulator bench
    through signoff sim, schematic) with its noise minimum in the band.
+
+Supply rejection of the running loop
+   The psrr rows are read in the balanced rest state, where the nominal circuit is symmetric. ``make psrr-running``
+   (``benches/psrr_running.toml``, outside CI) runs the modulator bench's deck twice at the corner's code, once
+   with 30 mV on vdda at bin 255 of 1024 (7.969 MHz) and once without. Bin 255 lies two bins from the tone and from
+   its folded third harmonic at bin 253, so the periodic Hann window keeps both out of it. ``supply_spur`` reads
+   that bin of each bitstream relative to the tone, and the difference of the two powers leaves the spur, since the
+   loop's noise in the bin has the same mean in both records. The rejection refers the spur to the input through
+   the tone. Each pair of records takes about 22 minutes here, about 110 minutes at CI's speed. Figures are from
+   ``signoff sim`` of the bench, schematic, on the nominal circuit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuit and corner
+        - Code
+        - Bin 255, with and without ripple
+        - Spur
+        - Rejection
+        - SNDR, with and without ripple
+      * - tt
+        - 99
+        - -64.3 and -81.5 dBc
+        - -64.4 dBc
+        - 46.0 dB
+        - 57.6 and 60.9 dB
+      * - ff_hot
+        - 201
+        - -71.1 and -86.1 dBc
+        - -71.3 dBc
+        - 52.8 dB
+        - 60.6 and 66.3 dB
+      * - tt, before the vcm filter and the tune gating
+        - 99
+        - -73.2 and -76.8 dBc
+        - -75.6 dBc
+        - 57.2 dB
+        - 60.6 and 65.1 dB
+
+   The running loop has a path that the nominal circuit at rest lacks, and the vcm filter made it larger at tt by
+   about 11 dB, while it raised the worst of the 30 samples at rest from 39.5 to 47.3 dB. With vcm quiet, the
+   loop's common mode no longer follows the supply, so the DACs' PMOS half-sources and the op-amps see the whole
+   ripple against it; how that common-mode ripple reaches the decisions in the running loop is not separated yet.
+   The check has not run on the mismatch samples.
+
+SNDR at tt after the vcm filter
+   The quiet record of the running-loop check at tt is the modulator bench's deck, and it read 60.9 dB and 14.61 mW
+   against 65.1 dB and 14.91 mW before. Copies of the tree with one change each, through the modulator bench at
+   tt (``signoff sim``, schematic), read 65.12 dB and 14.91 mW with the tune gating alone, the same record as
+   before to four digits, and 63.7 dB and 14.62 mW with the vcm filter alone. The divider's 0.25 mA accounts for
+   the power. Over start phases of the tone of 0, 120 and 240 degrees the record reads 60.9, 62.5 and 63.3 dB,
+   against 65.1, 66.1 and 59.6 dB before (SNDR budget), so the change lies within the spread that a 1024-sample
+   record of this loop shows from one trajectory to the next (study decks of the modulator bench's deck at tt,
+   schematic).
 
 Loss angles
 -----------

@@ -336,22 +336,28 @@ simulator's cost. The table gives each finding in the project's terms, with what
    * - R12
      - Power-down current of 5.54 uA at ff_hot, 0.80 uA of each op-amp's 1.08 uA through the first-stage clamps.
      - serious
-     - Fixed for the op-amps. A pdb-gated footer under the first-stage tail cuts the analog supply's share to 2.75
-       uA. The total, with the tune pins counted (R13), is open.
+     - Fixed. A pdb-gated footer under the first-stage tail cuts the analog supply's share to 2.75 uA, and with the
+       tune bits gated (R13) the total at ff_hot and its code, 201, is 3.48 uA, of which the op-amps draw 1.82 uA
+       and the sequencer 0.66 uA (design notes, power-down current by block).
      - powerdown bench at ff_hot.
    * - R13
      - In power-down the tune pins carry current that idd_ua left out, because the bank switches hold their gates
        at vdda over a loop filter at vss.
      - serious
-     - Partly fixed. The powerdown bench counts the tune pins' current as supply current and prints it as
-       ``idd_tune_ua``. Gating the tune bits with pd is open.
+     - Fixed. A transmission gate and a pull-down per bit at the top level pull every bank switch gate to vss in
+       power-down, and the tune pins carry 0.04 uA at ff_hot. The powerdown bench runs at the corner's trimmed code
+       and prints ``idd_vdda_ua``, ``idd_vddd_ua`` and ``idd_tune_ua`` beside their sum, ``idd_ua``.
      - powerdown bench at ff_hot.
    * - R14
      - The nominal psrr row reads numerical residue, and 3 of the 30 samples read below 40 dB.
      - serious
-     - Open. The balanced rest state of R10 now carries the DAC switches' common mode as in operation; the supply
-       path (the DACs' PMOS half-sources and vcm) is not mended yet.
-     - psrr bench at every corner and 30 samples.
+     - Partly fixed. Ripple on vcm was the main path at tt, and a longer divider with 10 pF filters it: the 30
+       samples at tt read 47.3 to 75.5 dB. The DACs' PMOS half-sources already take their gate from a diode to
+       vdda, and tying it to vdda in study copies changed nothing. The nominal row still reads numerical residue.
+       At ff_hot the samples read 37.2 to 58.1 dB, where the op-amps' own path is as large as vcm's. The running
+       loop, checked by ``make psrr-running`` outside CI, rejects 46.0 dB at tt and 52.8 dB at ff_hot on the
+       nominal circuit, and at tt 11 dB less than before the vcm filter (design notes).
+     - psrr bench at every corner and 30 samples; ``make psrr-running``.
    * - R15
      - Q moves with the bias, yet the reference current is an ideal 20 uA everywhere and no bench runs Q or decay
        on mismatch samples.
