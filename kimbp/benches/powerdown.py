@@ -9,9 +9,9 @@ CURRENTS = {"vdda": "vsupply", "vddd": "vdigital"}
 
 
 def powerdown_deck(code):
-    """The macro with pd held high through 50 Ohm, the clock running into clk, quiet inputs on vcm
-    and the tune pins at code. The supply currents and the sum of the tune pins' currents are printed in uA, each
-    as drawn from its source."""
+    """The macro with pd held high through 50 Ohm, the clock running into clk, quiet inputs on vcm and the tune
+    pins at code. The supply currents and the sum of the tune pins' currents are printed in uA, each as drawn from
+    its source."""
     high = PERIOD / 2 - 100e-12
     tune = " + ".join(f"i(vtune{bit})" for bit in range(7, -1, -1))
     start, stop = WINDOW
