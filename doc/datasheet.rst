@@ -99,8 +99,9 @@ with f0 over the code: 41.9 to 233 at rest. The third harmonic of each op-amp at
 and around a replay of the running loop's own decisions, where Q reads 2 to 8% above rest at four corners and 36
 to 69% above at ss_hot (design notes). With the DACs' decisions alternating every clock, which switches them at twice f0, res2's ring grows at every corner (trim bench).
 Supply rejection is measured in the balanced rest state, where the supply reaches the differential output only
-through mismatch. The running loop has a path of its own: with 30 mV on vdda in band, the nominal circuit rejects
-46.0 dB at tt and 52.8 dB at ff_hot (``make psrr-running``, outside CI, design notes). At crossings of the operating ranges outside the five corners, Q at mid
+through mismatch. The running loop has a path of its own: 30 mV on vdda in band raises the in-band noise of the
+nominal circuit by 2.3 to 4.6 dB, at least 42.0 dB below the ripple referred to the input at tt and 41.0 dB at
+ff_hot (``make psrr-running``, outside CI, design notes). At crossings of the operating ranges outside the five corners, Q at mid
 code falls to 35 with wcs passives and res1 grows at mid code at ff, 85 C and 1.08 V (design notes). DAC3 and
 DAC4 each end in a half unit, a cell at half width, whose tail carries 2.45 uA at tt where half of a full cell's is
 2.59 uA. The preamp's tail has less than 50 mV of headroom at the slow corners. The thermal noise figure is an

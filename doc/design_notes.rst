@@ -396,7 +396,7 @@ Supply ripple on vcm
    all, with 10 pF, about 80 ns. At 8 MHz vcm then carries 0.10 of the ripple on vdda against 0.48 (AC of the
    psrr deck at tt). The 30 samples at tt read 47.3 to 75.5 dB and the nominal circuit 186 dB, numerical residue
    (psrr bench, ``signoff sim --samples 30``, schematic). 20 pF read 48.3 dB at the worst sample in a study copy,
-   and was left for the slower start of vcm. The divider draws about 0.25 mA less (vdda current at tt in the
+   and was left for the slower start of vcm and a running-loop band figure 2.7 dB worse at tt. The divider draws about 0.25 mA less (vdda current at tt in the
    resonator bench's operating point, 12.15 mA against 12.40 mA), and vcm at tt reads 0.5994 V against 0.5972 V.
    The DACs are unchanged. At tt the trim bench still picks code 99 (0.22%), the resonator bench's lowest Q reads
    58.08 against 58.26 and the gm-tracking bias starts with 70.9 mV across its resistor (startup bench). vcm now
@@ -459,43 +459,48 @@ Supply rejection of the running loop
    with 30 mV on vdda at bin 255 of 1024 (7.969 MHz) and once without. Bin 255 lies two bins from the tone and from
    its folded third harmonic at bin 253, so the periodic Hann window keeps both out of it. ``supply_spur`` reads
    that bin of each bitstream relative to the tone, and the difference of the two powers leaves the spur, since the
-   loop's noise in the bin has the same mean in both records. The rejection refers the spur to the input through
-   the tone. Each pair of records takes about 22 minutes here, about 110 minutes at CI's speed. Figures are from
-   ``signoff sim`` of the bench, schematic, on the nominal circuit.
+   loop's noise in the bin has the same mean in both records. ``band_excess`` reads the power that the ripple adds
+   over the band's bins beside the tone in the same way. Each is referred to the input through the tone; the band
+   figure takes all the added power as supply-borne, so its rejection is a lower bound. Each pair of records takes
+   about 22 minutes here, about 110 minutes at CI's speed. The figures are from ``signoff sim`` of the bench on the
+   nominal circuit (schematic), except those of the 20 pF copy, a study with the same deck; the band figures of
+   the first three rows were computed afterwards from the bitstreams that those runs wrote.
 
    .. list-table::
       :header-rows: 1
 
       * - Circuit and corner
-        - Code
         - Bin 255, with and without ripple
-        - Spur
-        - Rejection
+        - Spur and its rejection
+        - Band excess and its rejection
         - SNDR, with and without ripple
-      * - tt
-        - 99
+      * - tt, code 99
         - -64.3 and -81.5 dBc
-        - -64.4 dBc
-        - 46.0 dB
+        - -64.4 dBc, 46.0 dB
+        - -60.4 dBc, 42.0 dB
         - 57.6 and 60.9 dB
-      * - ff_hot
-        - 201
+      * - ff_hot, code 201
         - -71.1 and -86.1 dBc
-        - -71.3 dBc
-        - 52.8 dB
+        - -71.3 dBc, 52.8 dB
+        - -59.4 dBc, 41.0 dB
         - 60.6 and 66.3 dB
       * - tt, before the vcm filter and the tune gating
-        - 99
         - -73.2 and -76.8 dBc
-        - -75.6 dBc
-        - 57.2 dB
+        - -75.6 dBc, 57.2 dB
+        - -60.4 dBc, 42.0 dB
         - 60.6 and 65.1 dB
+      * - tt, vcm capacitor of 20 pF
+        - -67.7 and -76.4 dBc
+        - -68.3 dBc, 49.9 dB
+        - -57.7 dBc, 39.2 dB
+        - 57.5 and 62.0 dB
 
-   The running loop has a path that the nominal circuit at rest lacks, and the vcm filter made it larger at tt by
-   about 11 dB, while it raised the worst of the 30 samples at rest from 39.5 to 47.3 dB. With vcm quiet, the
-   loop's common mode no longer follows the supply, so the DACs' PMOS half-sources and the op-amps see the whole
-   ripple against it; how that common-mode ripple reaches the decisions in the running loop is not separated yet.
-   The check has not run on the mismatch samples.
+   The ripple raises the loop's noise over the whole band by 2.3 to 4.6 dB rather than standing out at its own
+   bin: with ripple, bin 255 lies within 1 dB of its neighbours at tt. The single-bin figure follows that noise
+   from one record to the next, so it reads 46.0 to 57.2 dB at tt, while the band figure reads the same -60.4 dBc
+   before and after the vcm filter. The running loop's response to supply ripple is thus a path of its own, which
+   the balanced rest state, where the nominal circuit reads only numerical residue, does not show. How the ripple
+   reaches the decisions is not separated yet, and the check has not run on the mismatch samples.
 
 SNDR at tt after the vcm filter
    The quiet record of the running-loop check at tt is the modulator bench's deck, and it read 60.9 dB and 14.61 mW

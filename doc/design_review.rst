@@ -354,9 +354,10 @@ simulator's cost. The table gives each finding in the project's terms, with what
      - Partly fixed. Ripple on vcm was the main path at tt, and a longer divider with 10 pF filters it: the 30
        samples at tt read 47.3 to 75.5 dB. The DACs' PMOS half-sources already take their gate from a diode to
        vdda, and tying it to vdda in study copies changed nothing. The nominal row still reads numerical residue.
-       At ff_hot the samples read 37.2 to 58.1 dB, where the op-amps' own path is as large as vcm's. The running
-       loop, checked by ``make psrr-running`` outside CI, rejects 46.0 dB at tt and 52.8 dB at ff_hot on the
-       nominal circuit, and at tt 11 dB less than before the vcm filter (design notes).
+       At ff_hot the samples read 37.2 to 58.1 dB, where the op-amps' own path is as large as vcm's. In the
+       running loop, checked by ``make psrr-running`` outside CI, 30 mV on vdda raises the in-band noise of the
+       nominal circuit by 2.3 to 4.6 dB, 42.0 dB at tt and 41.0 dB at ff_hot referred to the input, the same at
+       tt before and after the vcm filter; the rest state does not show that path (design notes).
      - psrr bench at every corner and 30 samples; ``make psrr-running``.
    * - R15
      - Q moves with the bias, yet the reference current is an ideal 20 uA everywhere and no bench runs Q or decay

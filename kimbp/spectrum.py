@@ -131,3 +131,30 @@ def supply_spur(with_ripple, without, tone_bin, spur_bin):
     with np.errstate(divide="ignore"):
         return (float(10 * np.log10(relative[0])), float(10 * np.log10(relative[1])),
                 float(10 * np.log10(spur)) if spur > 0 else None)
+
+
+def band_excess(with_ripple, without, tone_bin, band_bins):
+    """The in-band power that the ripple adds, relative to the tone, in dBc (None where it adds none): the power
+    of the bins band_bins[0] to band_bins[1] of the record with ripple less that of the record without, each
+    relative to its tone, leaving out the tone's bin and its two neighbours under the periodic Hann window. A
+    ripple that raises the loop's noise over the band, rather than one bin, shows here."""
+    records = [_clean(record, 64) for record in (with_ripple, without)]
+    count = records[0].size
+    if records[1].size != count:
+        raise MeasurementError(f"records of {count} and {records[1].size} samples")
+    first, last = band_bins
+    if not all(isinstance(value, (int, np.integer)) and not isinstance(value, bool)
+               for value in (tone_bin, first, last)) or not 0 < first <= tone_bin <= last < count // 2:
+        raise MeasurementError(f"tone bin {tone_bin!r} is not a whole bin inside the band {band_bins!r}")
+    kept = [index for index in range(first, last + 1) if abs(index - tone_bin) > 1]
+    if not kept:
+        raise MeasurementError("no band bins are left beside the tone")
+    window = np.hanning(count + 1)[:-1]
+    powers = []
+    for record in records:
+        spectrum = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
+        if spectrum[tone_bin] <= 0:
+            raise MeasurementError("no tone in a record")
+        powers.append(spectrum[kept].sum() / spectrum[tone_bin])
+    excess = powers[0] - powers[1]
+    return float(10 * np.log10(excess)) if excess > 0 else None

@@ -4,7 +4,7 @@ import pytest
 from kimbp.bench import SimulationError
 from kimbp.benches.powerdown import currents
 from kimbp.benches.psrr_running import rejection_db
-from kimbp.spectrum import MeasurementError, supply_spur
+from kimbp.spectrum import MeasurementError, band_excess, supply_spur
 
 COUNT = 1024
 
@@ -51,6 +51,29 @@ def test_garbled_records_are_refused(change):
 def test_bins_under_the_tone_or_outside_are_refused(bins):
     with pytest.raises(MeasurementError):
         supply_spur(*records(-60), *bins)
+
+
+def test_band_excess_sums_the_added_power_beside_the_tone():
+    # a spur at bin 255 leaves all of its power in bin 255 and a quarter in each of 254 and 256, and 256 is the
+    # tone's neighbour, so 1.25 times -60 dBc remains
+    assert band_excess(*records(-60), 257, (252, 260)) == pytest.approx(-60 + 10 * np.log10(1.25), abs=0.2)
+
+
+def test_band_excess_of_a_quieter_ripple_record_is_none():
+    with_ripple, quiet = records(-60)
+    assert band_excess(quiet, with_ripple, 257, (252, 260)) is None
+
+
+@pytest.mark.parametrize("arguments", [(257, (258, 260)), (257, (252, 600)), (257.0, (252, 260)), (257, (256, 258))])
+def test_band_excess_refuses_a_tone_outside_its_band_or_an_empty_band(arguments):
+    with pytest.raises(MeasurementError):
+        band_excess(*records(-60), *arguments)
+
+
+def test_band_excess_refuses_records_of_unequal_length():
+    with_ripple, quiet = records(-60)
+    with pytest.raises(MeasurementError):
+        band_excess(with_ripple, quiet[:-1], 257, (252, 260))
 
 
 def test_rejection_refers_the_spur_to_the_input():

@@ -6,13 +6,14 @@ from kimbp.bench import Simulator
 from kimbp.benches.modulator import BAND, CLOCKS, RELEASE, SAMPLES, TONE_BIN
 from kimbp.loop_benches import trimmed_code
 from kimbp.macro_benches import FULL_SCALE, PERIOD, Record, macro_deck, run
-from kimbp.spectrum import sndr_short_record, supply_spur
+from kimbp.spectrum import band_excess, sndr_short_record, supply_spur
 
 # 30 mV on vdda at 7.969 MHz, two bins below the tone and two above its folded third harmonic at bin 253, so that
 # the Hann window keeps both out of the ripple's bin
 RIPPLE = 30e-3
 RIPPLE_BIN = 255
 LEVEL_DBFS = -6.0
+BAND_BINS = (252, 260)
 
 
 def rejection_db(spur_dbc):
@@ -32,6 +33,7 @@ def main():
         bits[name] = Record(sim, name).last_bits(SAMPLES)
         np.savetxt(sim.folder / f"{name}_bits.txt", bits[name], fmt="%d")
     ripple_bin, quiet_bin, spur = supply_spur(bits["ripple"], bits["quiet"], TONE_BIN, RIPPLE_BIN)
+    excess = band_excess(bits["ripple"], bits["quiet"], TONE_BIN, BAND_BINS)
     print(f"code = {code}")
     for name, record in bits.items():
         print(f"sndr_{name}_db = {sndr_short_record(record, TONE_BIN / SAMPLES, BAND):.2f}")
@@ -44,6 +46,10 @@ def main():
     else:
         # The ripple record's whole bin bounds the spur from above.
         print(f"psrr_running_min_db = {rejection_db(ripple_bin):.2f}")
+    if excess is not None:
+        # all of the band's added power taken as supply-borne, a lower bound on the rejection
+        print(f"band_excess_dbc = {excess:.2f}")
+        print(f"psrr_band_db = {rejection_db(excess):.2f}")
 
 
 if __name__ == "__main__":
