@@ -3,7 +3,7 @@ import pytest
 
 from kimbp.bench import SimulationError
 from kimbp.benches.powerdown import currents
-from kimbp.benches.psrr_running import rejection_db
+from kimbp.benches.psrr_running import figures, rejection_db
 from kimbp.spectrum import MeasurementError, band_excess, supply_spur
 
 COUNT = 1024
@@ -91,3 +91,13 @@ def test_powerdown_current_is_the_sum_of_the_supplies_and_the_tune_pins():
 def test_powerdown_current_missing_a_supply_fails():
     with pytest.raises(SimulationError):
         currents({"drawn_vdda": 2.75, "drawn_vddd": 0.69})
+
+
+def test_running_check_reads_spur_and_band_of_a_record_pair():
+    values = figures(*records(-60))
+    assert values["spur_resolved"] == 1
+    assert values["spur_dbc"] == pytest.approx(-60, abs=0.3)
+    assert values["psrr_running_db"] == pytest.approx(41.56, abs=0.3)
+    assert values["band_excess_dbc"] == pytest.approx(-60 + 10 * np.log10(1.25), abs=0.2)
+    assert values["psrr_band_db"] == pytest.approx(41.56 - 10 * np.log10(1.25), abs=0.2)
+    assert values["sndr_quiet_db"] > values["sndr_ripple_db"]

@@ -22,6 +22,24 @@ def rejection_db(spur_dbc):
     return 20 * math.log10(RIPPLE / (tone * 10 ** (spur_dbc / 20)))
 
 
+def figures(ripple, quiet):
+    """The figures of a pair of bitstreams, with and without ripple, by name."""
+    ripple_bin, quiet_bin, spur = supply_spur(ripple, quiet, TONE_BIN, RIPPLE_BIN)
+    excess = band_excess(ripple, quiet, TONE_BIN, BAND_BINS)
+    values = {f"sndr_{name}_db": sndr_short_record(record, TONE_BIN / SAMPLES, BAND)
+              for name, record in (("ripple", ripple), ("quiet", quiet))}
+    values.update(ripple_bin_dbc=ripple_bin, quiet_bin_dbc=quiet_bin, spur_resolved=int(spur is not None))
+    if spur is not None:
+        values.update(spur_dbc=spur, psrr_running_db=rejection_db(spur))
+    else:
+        # The ripple record's whole bin bounds the spur from above.
+        values["psrr_running_min_db"] = rejection_db(ripple_bin)
+    if excess is not None:
+        # all of the band's added power taken as supply-borne, a lower bound on the rejection
+        values.update(band_excess_dbc=excess, psrr_band_db=rejection_db(excess))
+    return values
+
+
 def main():
     sim = Simulator()
     code = trimmed_code(sim)[0]
@@ -32,25 +50,9 @@ def main():
         run(sim, name, macro_deck(code, tone, LEVEL_DBFS, RELEASE, stop, name, ripple=ripple), minutes=112)
         bits[name] = Record(sim, name).last_bits(SAMPLES)
         np.savetxt(sim.folder / f"{name}_bits.txt", bits[name], fmt="%d")
-    ripple_bin, quiet_bin, spur = supply_spur(bits["ripple"], bits["quiet"], TONE_BIN, RIPPLE_BIN)
-    excess = band_excess(bits["ripple"], bits["quiet"], TONE_BIN, BAND_BINS)
     print(f"code = {code}")
-    for name, record in bits.items():
-        print(f"sndr_{name}_db = {sndr_short_record(record, TONE_BIN / SAMPLES, BAND):.2f}")
-    print(f"ripple_bin_dbc = {ripple_bin:.2f}")
-    print(f"quiet_bin_dbc = {quiet_bin:.2f}")
-    print(f"spur_resolved = {int(spur is not None)}")
-    if spur is not None:
-        print(f"spur_dbc = {spur:.2f}")
-        print(f"psrr_running_db = {rejection_db(spur):.2f}")
-    else:
-        # The ripple record's whole bin bounds the spur from above.
-        print(f"psrr_running_min_db = {rejection_db(ripple_bin):.2f}")
-    if excess is not None:
-        # all of the band's added power taken as supply-borne, a lower bound on the rejection
-        print(f"band_excess_dbc = {excess:.2f}")
-        print(f"psrr_band_db = {rejection_db(excess):.2f}")
-
+    for name, value in figures(bits["ripple"], bits["quiet"]).items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
 
 if __name__ == "__main__":
     main()
