@@ -404,8 +404,8 @@ Supply ripple on vcm
    1.241 us (wakeup bench) against 1.25 us in the CI run of commit c91687a. Each figure is from ``signoff sim``,
    schematic; the resonator and ss_cold wake-up figures before the change are from a copy of the tree without it.
 
-   At ff_hot the 30 samples read 37.2 to 58.1 dB, against 32.4 to 53.7 dB with the first cut's divider in study
-   copies; the psrr_mismatch row is judged at tt. In study copies of four of the lowest samples at ff_hot with
+   At ss_cold the 30 samples read 47.8 to 70.2 dB and the nominal circuit 194 dB. At ff_hot they read 37.2 to 58.1
+   dB, against 32.4 to 53.7 dB with the first cut's divider in study copies; the psrr_mismatch row is judged at tt. In study copies of four of the lowest samples at ff_hot with
    every block but one on a clean supply, the op-amps alone read 40.2 to 41.9 dB, the bias cell with the DACs
    40 to 43 dB, of which vcm is nearly all, and the gm-tracking bias 45.7 to 50.9 dB. The op-amps' own rejection
    of common-mode supply ripple is the next step toward 50 dB.
