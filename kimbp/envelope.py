@@ -33,18 +33,26 @@ def envelope(time, value, frequency, window):
     return centre, np.abs(average)
 
 
-def falling_edge(time, value, threshold):
-    """Time of the first crossing of threshold downwards (linear interpolation)."""
+def crossings(time, value, threshold):
+    """Times at which value crosses threshold upwards and downwards (linear interpolation)."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.size != value.size or time.size < 2 or not np.all(np.isfinite(value)):
         raise MeasurementError("need matching finite time and value records")
     above = value >= threshold
-    crossings = np.flatnonzero(above[:-1] & ~above[1:])
-    if crossings.size == 0:
+
+    def at(index):
+        fraction = (value[index] - threshold) / (value[index] - value[index + 1])
+        return time[index] + fraction * (time[index + 1] - time[index])
+
+    return at(np.flatnonzero(~above[:-1] & above[1:])), at(np.flatnonzero(above[:-1] & ~above[1:]))
+
+
+def falling_edge(time, value, threshold):
+    """Time of the first crossing of threshold downwards (linear interpolation)."""
+    falling = crossings(time, value, threshold)[1]
+    if falling.size == 0:
         raise MeasurementError("no falling edge through the threshold")
-    index = crossings[0]
-    fraction = (value[index] - threshold) / (value[index] - value[index + 1])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
+    return float(falling[0])
 
 
 def settling_time(centre, amplitude, start, settled_span, tolerance=0.1):

@@ -5,7 +5,7 @@ import time as clock
 import numpy as np
 
 from kimbp.bench import TUNE, supplies, tune_sources
-from kimbp.envelope import falling_edge, uniform
+from kimbp.envelope import crossings, uniform
 from kimbp.spectrum import MeasurementError
 
 FS = 32e6
@@ -24,9 +24,36 @@ SOLVER = "klu trtol=15 chgtol={chgtol}"
 OUTPUTS = ("o1", "o2", "o3", "o4")
 
 
+def pd_source(release):
+    edges = np.atleast_1d(np.asarray(release, dtype=float))
+    if edges.ndim != 1 or edges[0] <= 0 or np.any(np.diff(edges) <= 200e-12):
+        raise ValueError(f"pd edges {release!r} do not rise in time")
+    points = ["0 {vddd}"]
+    for index, edge in enumerate(edges):
+        before, after = ("{vddd}", "0") if index % 2 == 0 else ("0", "{vddd}")
+        points += [f"{edge:.6e} {before}", f"{edge + 100e-12:.6e} {after}"]
+    return f"vpd pd_source 0 pwl({' '.join(points)})"
+
+
+def tone_source(side, amplitude, tone, phase_deg):
+    if np.ndim(tone) == 0:
+        return f"v{side} {side}_source vcm sin(0 {amplitude:.5f} {tone:.6e} 0 0 {phase_deg})"
+    first, at, second = tone
+    if not 0 < at or first <= 0 or second <= 0:
+        raise ValueError(f"tone {tone!r} is not two frequencies and a time")
+    # The cycles run on from the first frequency at the move, so the tone keeps its phase and has no step.
+    cycles = f"(time < {at:.9e} ? {first:.9e}*time : {first * at:.12f} + {second:.9e}*(time - {at:.9e}))"
+    return (f"b{side} {side}_source vcm v={amplitude:.5f}*sin({2 * np.pi:.15f}*{cycles} + "
+            f"{np.radians(phase_deg):.12f})")
+
+
 def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0):
     """kimbp with the sequencer: 32 MHz clock and pd through 50 Ohm with 100 ps edges, a tone on vcm through
-    50 Ohm, dout loaded by a kit buffer on vddd."""
+    50 Ohm, dout loaded by a kit buffer on vddd.
+
+    release is the time at which pd falls, or a sequence of times at which it falls and rises in turn. tone is a
+    frequency, or (first, at, second) for a tone that moves from the first frequency to the second at time at.
+    """
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20) / 2
     high = PERIOD / 2 - 100e-12
     saves = " ".join(f"xkimbp.xloop.{name}p xkimbp.xloop.{name}n" for name in OUTPUTS)
@@ -34,9 +61,9 @@ def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0):
     return "\n".join([
         supplies(digital=True), tune_sources(code),
         f"vclk clk_source 0 pulse(0 {{vddd}} 0 100p 100p {high:.4e} {PERIOD:.6e})", "rclk clk_source clk 50",
-        f"vpd pd_source 0 pwl(0 {{vddd}} {release:.4e} {{vddd}} {release + 100e-12:.4e} 0)", "rpd pd_source pd 50",
-        f"vinp inp_source vcm sin(0 {amplitude:.5f} {tone:.6e} 0 0 {phase_deg})", "rinp inp_source inp 50",
-        f"vinn inn_source vcm sin(0 {-amplitude:.5f} {tone:.6e} 0 0 {phase_deg})", "rinn inn_source inn 50",
+        pd_source(release), "rpd pd_source pd 50",
+        tone_source("inp", amplitude, tone, phase_deg), "rinp inp_source inp 50",
+        tone_source("inn", -amplitude, tone, phase_deg), "rinn inn_source inn 50",
         f"xkimbp inp inn iref_pin clk pd {TUNE} dout ready vcm vdda vddd 0 kimbp",
         "xnext dout_next dout vddd 0 sg13g2_buf_1",
         ".control",
@@ -65,8 +92,16 @@ class Record:
         self.digital_current = -data[:, 17]
         self.vdd = sim.vdd
 
+    def pd_edges(self):
+        """Times at which pd rises and falls."""
+        return crossings(self.time, self.pd, self.vdd / 2)
+
     def release(self):
-        return falling_edge(self.time, self.pd, self.vdd / 2)
+        """The last fall of pd."""
+        falling = self.pd_edges()[1]
+        if falling.size == 0:
+            raise MeasurementError("pd is never released")
+        return float(falling[-1])
 
     def bits(self, first_edge, count):
         """dout at count rising clock edges from first_edge; it changes half a period away from them."""

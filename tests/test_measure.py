@@ -267,3 +267,13 @@ def test_ring_fit_rejects_garbled_short_and_silent_records():
         response.fit_ring(time, value, 0.95e-6)
     with pytest.raises(MeasurementError):
         response.fit_ring(time, 0.004 + 0.02 * np.random.default_rng(5).standard_normal(time.size), 0.12e-6)
+
+
+def test_crossings_keep_every_edge_in_order():
+    time = np.linspace(0, 10, 1001)
+    level = np.where(((time > 2) & (time < 6)) | (time > 8), 1.0, 0.0)
+    rising, falling = envelope.crossings(time, level, 0.5)
+    assert rising == pytest.approx([2.005, 8.005], abs=0.006)
+    assert falling == pytest.approx([5.995], abs=0.006)
+    with pytest.raises(MeasurementError):
+        envelope.crossings(time, level[:-1], 0.5)
