@@ -122,21 +122,31 @@ def input_weight(a, frequency=0.25):
     return a[0] * abs(np.exp(-s * DELAY) * (1 - np.exp(-s)) / s)
 
 
-def simulate(loop, amplitude, count, frequency=None, phase=0.3):
-    """Exact transient of the CT loop with a sine input; returns the decisions and the states at the samples."""
+def simulate(loop, amplitude, count, frequency=None, phase=0.3, move=None):
+    """Exact transient of the CT loop with a sine input; returns the decisions and the states at the samples.
+
+    move is (clock, frequency): from that clock on the sine runs at the new frequency with a continuous phase.
+    """
     frequency = frequency or 0.25 + 3 / count
     state, drive, feedback = loop.matrices()
     size = 4 + 2 + 1
-    matrix = np.zeros((size, size))
-    omega = 2 * np.pi * frequency
-    matrix[:4, :4], matrix[:4, 4], matrix[:4, 6] = state, drive, feedback
-    matrix[4, 5], matrix[5, 4] = -omega, omega
-    half = linalg.expm(matrix * 0.5)
+
+    def half_step(frequency):
+        matrix = np.zeros((size, size))
+        omega = 2 * np.pi * frequency
+        matrix[:4, :4], matrix[:4, 4], matrix[:4, 6] = state, drive, feedback
+        matrix[4, 5], matrix[5, 4] = -omega, omega
+        return linalg.expm(matrix * 0.5)
+
+    half = half_step(frequency)
+    moved_at, moved = (count, half) if move is None else (move[0], half_step(move[1]))
     x = np.zeros(size)
     x[4], x[5] = amplitude * np.sin(phase), amplitude * np.cos(phase)
     decisions, states = np.zeros(count), np.zeros((count, 4))
     history = [1.0, -1.0]
     for n in range(count):
+        if n == moved_at:
+            half = moved
         x[6] = history[-2]
         x = half @ x
         states[n] = x[:4]
