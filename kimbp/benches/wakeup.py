@@ -1,35 +1,68 @@
+from pathlib import Path
+
+import numpy as np
+
 from kimbp.bench import Simulator
 from kimbp.envelope import envelope, settling_time, uniform
+from kimbp.loop import BAND
 from kimbp.loop_benches import trimmed_code
-from kimbp.macro_benches import Record, Timer, macro_deck, run
+from kimbp.macro_benches import FS, PERIOD, Record, Timer, macro_deck, run
+from kimbp.spectrum import MeasurementError, sndr_short_record
 
+# pd is released, asserted again for three clocks while the sequencer counts its settling clocks, and released
+# again; the wake-up runs from the last release.
+RELEASES = (0.2e-6, 0.2e-6 + 6 * PERIOD, 0.2e-6 + 9 * PERIOD)
+CENTRE = 8e6
 # The 2 us window holds the envelope of the running loop within its 10% band, where 1 us lets it leave the band
 # well after wake-up. It lags the envelope by about 0.8 us. The five CI records of commit 07c9267, cut to 4 us after
 # release, read within 0.03 us of their full 6 us, and stayed within 5.5% of the settled value from 1.5 us after
 # release on.
-RELEASE = 0.2e-6
-STOP = 4.2e-6
+WAKE_RECORD = 4e-6
 WINDOW = 2e-6
 SETTLED = 1.5e-6
+TONE_BIN = 129
+SAMPLES = 512
+# At tt the 512 clocks read 59.1 dB when they started at the move and 66.1 to 67.4 dB when they started 96 to 192
+# clocks after it, so the record starts 128 clocks after the move, 32 clocks of margin. At ss_cold the same
+# reading fell from 59.8 to 58.4 dB over the first 96 clocks and rose to 63.4 dB at 192, and the ideal loop read
+# as high at the move as later, so part of that rise is the reading's own spread with its start.
+SETTLE = 128
 
 
 def main():
     sim = Simulator()
     code = trimmed_code(sim)[0]
+    release = RELEASES[-1]
+    # the tone moves off fs/4 at a rising zero crossing of the 8 MHz tone
+    move = np.ceil((release + WAKE_RECORD) * CENTRE) / CENTRE
+    first_edge = (np.ceil(move / PERIOD) + SETTLE) * PERIOD
+    stop = first_edge + SAMPLES * PERIOD
+    tone = (CENTRE, move, TONE_BIN / SAMPLES * FS)
     timer = Timer()
+    # CI of commit c91687a ran the 4.2 us record at 109 to 126 s per us, about 51 minutes for these 24.5 us.
     # The ss_hot deck stopped on a too small timestep at 1.38 us with chgtol 3e-15 once DAC3 and DAC4 ended in
     # half-width cells, and runs through with 1e-15, at about 1.3 times the time points.
-    run(sim, "wakeup", macro_deck(code, 8e6, -6.0, RELEASE, STOP, "wakeup"), minutes=80, chgtol="1e-15")
+    run(sim, "wakeup", macro_deck(code, tone, -6.0, RELEASES, stop, "wakeup"), minutes=70, chgtol="1e-15")
+    seconds = timer.seconds()
     record = Record(sim, "wakeup")
-    release = record.release()
-    grid, first = uniform(record.time, record.outputs["o2"], 1 / 320e6)
-    centre, amplitude = envelope(grid, first, 8e6, WINDOW)
-    wake, settled = settling_time(centre, amplitude, release, SETTLED)
+    rising, falling = record.pd_edges()
+    if rising.size != 1 or falling.size != 2 or not np.allclose(np.sort(np.r_[rising, falling]), RELEASES, atol=1e-9):
+        raise MeasurementError(f"pd rises at {rising} and falls at {falling}, not at {RELEASES}")
+    inside = record.time <= move
+    grid, first = uniform(record.time[inside], record.outputs["o2"][inside], 1 / 320e6)
+    centre, amplitude = envelope(grid, first, CENTRE, WINDOW)
+    wake, settled = settling_time(centre, amplitude, record.release(), SETTLED)
+    bits = record.bits(first_edge, SAMPLES)
+    sndr = sndr_short_record(bits, TONE_BIN / SAMPLES, BAND)
+    np.savetxt(Path(sim.folder) / "bits.txt", bits, fmt="%d")
     print(f"code = {code}")
-    print(f"release_us = {release * 1e6:.4f}")
+    print(f"release_us = {record.release() * 1e6:.4f}")
     print(f"settled_envelope_v = {settled:.4f}")
-    print(f"seconds_per_us = {timer.seconds() / (STOP * 1e6):.2f}")
+    print(f"tone_move_us = {move * 1e6:.4f}")
+    print(f"first_sample_us = {first_edge * 1e6:.4f}")
+    print(f"seconds_per_us = {seconds / (stop * 1e6):.2f}")
     print(f"wakeup_us = {wake * 1e6:.4f}")
+    print(f"sndr_db = {sndr:.2f}")
 
 
 if __name__ == "__main__":
