@@ -47,14 +47,6 @@ def crossings(time, value, threshold):
     return at(np.flatnonzero(~above[:-1] & above[1:])), at(np.flatnonzero(above[:-1] & ~above[1:]))
 
 
-def falling_edge(time, value, threshold):
-    """Time of the first crossing of threshold downwards (linear interpolation)."""
-    falling = crossings(time, value, threshold)[1]
-    if falling.size == 0:
-        raise MeasurementError("no falling edge through the threshold")
-    return float(falling[0])
-
-
 def settling_time(centre, amplitude, start, settled_span, tolerance=0.1):
     """Time from start until the envelope last leaves the band of tolerance about its settled value.
 

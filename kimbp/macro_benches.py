@@ -5,7 +5,7 @@ import time as clock
 import numpy as np
 
 from kimbp.bench import TUNE, supplies, tune_sources
-from kimbp.envelope import crossings, uniform
+from kimbp.envelope import uniform
 from kimbp.spectrum import MeasurementError
 
 FS = 32e6
@@ -91,17 +91,6 @@ class Record:
         self.analog_current = -data[:, 15]
         self.digital_current = -data[:, 17]
         self.vdd = sim.vdd
-
-    def pd_edges(self):
-        """Times at which pd rises and falls."""
-        return crossings(self.time, self.pd, self.vdd / 2)
-
-    def release(self):
-        """The last fall of pd."""
-        falling = self.pd_edges()[1]
-        if falling.size == 0:
-            raise MeasurementError("pd is never released")
-        return float(falling[-1])
 
     def bits(self, first_edge, count):
         """dout at count rising clock edges from first_edge; it changes half a period away from them."""

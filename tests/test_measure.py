@@ -180,14 +180,6 @@ def test_settling_refuses_an_envelope_that_never_left_the_band():
         envelope.settling_time(centre, amplitude, 0.5e-6, 8e-6)
 
 
-def test_falling_edge_is_not_the_rising_one():
-    time = np.linspace(0, 10, 1001)
-    level = np.where((time > 2) & (time < 6), 1.0, 0.0)
-    assert envelope.falling_edge(time, level, 0.5) == pytest.approx(6.0, abs=0.011)
-    with pytest.raises(MeasurementError):
-        envelope.falling_edge(time, np.zeros_like(time), 0.5)
-
-
 def test_decay_ratio_of_a_known_decay_growth_and_clip():
     time = np.arange(0, 6e-6, 1 / 320e6)
     tau = 3e-6 / np.log(2)
@@ -277,3 +269,5 @@ def test_crossings_keep_every_edge_in_order():
     assert falling == pytest.approx([5.995], abs=0.006)
     with pytest.raises(MeasurementError):
         envelope.crossings(time, level[:-1], 0.5)
+    with pytest.raises(MeasurementError):
+        envelope.crossings(time, np.where(time > 5, np.nan, level), 0.5)

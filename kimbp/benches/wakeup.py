@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from kimbp.bench import Simulator
-from kimbp.envelope import envelope, settling_time, uniform
+from kimbp.envelope import crossings, envelope, settling_time, uniform
 from kimbp.loop import BAND
 from kimbp.loop_benches import trimmed_code
 from kimbp.macro_benches import FS, PERIOD, Record, Timer, macro_deck, run
@@ -12,6 +12,8 @@ from kimbp.spectrum import MeasurementError, sndr_short_record
 # pd is released, asserted again for three clocks while the sequencer counts its settling clocks, and released
 # again; the wake-up runs from the last release.
 RELEASES = (0.2e-6, 0.2e-6 + 6 * PERIOD, 0.2e-6 + 9 * PERIOD)
+# two synchroniser clocks, bias_en, eight settling states and loop_en
+COUNT = 11
 CENTRE = 8e6
 # The 2 us window holds the envelope of the running loop within its 10% band, where 1 us lets it leave the band
 # well after wake-up. It lags the envelope by about 0.8 us. The five CI records of commit 07c9267, cut to 4 us after
@@ -29,12 +31,28 @@ SAMPLES = 512
 SETTLE = 128
 
 
+def last_release(time, pd, vdd):
+    """The last fall of pd, once pd has fallen, risen and fallen again at RELEASES."""
+    rising, falling = crossings(time, pd, vdd / 2)
+    if rising.size != 1 or falling.size != 2 or not np.allclose(np.sort(np.r_[rising, falling]), RELEASES, atol=1e-9):
+        raise MeasurementError(f"pd rises at {rising} and falls at {falling}, not at {RELEASES}")
+    return float(falling[-1])
+
+
+def loop_start(time, dout, vdd, release, move):
+    """First edge of dout, which must come after the sequencer's count from the last release and before move."""
+    rising, falling = crossings(time, dout, vdd / 2)
+    first = np.r_[rising, falling].min(initial=np.inf)
+    if not release + COUNT * PERIOD <= first < move:
+        raise MeasurementError(f"dout first moves at {first * 1e6:.4f} us, not after the count from the last release")
+    return float(first)
+
+
 def main():
     sim = Simulator()
     code = trimmed_code(sim)[0]
-    release = RELEASES[-1]
     # the tone moves off fs/4 at a rising zero crossing of the 8 MHz tone
-    move = np.ceil((release + WAKE_RECORD) * CENTRE) / CENTRE
+    move = np.ceil((RELEASES[-1] + WAKE_RECORD) * CENTRE) / CENTRE
     first_edge = (np.ceil(move / PERIOD) + SETTLE) * PERIOD
     stop = first_edge + SAMPLES * PERIOD
     tone = (CENTRE, move, TONE_BIN / SAMPLES * FS)
@@ -45,19 +63,19 @@ def main():
     run(sim, "wakeup", macro_deck(code, tone, -6.0, RELEASES, stop, "wakeup"), minutes=70, chgtol="1e-15")
     seconds = timer.seconds()
     record = Record(sim, "wakeup")
-    rising, falling = record.pd_edges()
-    if rising.size != 1 or falling.size != 2 or not np.allclose(np.sort(np.r_[rising, falling]), RELEASES, atol=1e-9):
-        raise MeasurementError(f"pd rises at {rising} and falls at {falling}, not at {RELEASES}")
+    release = last_release(record.time, record.pd, record.vdd)
+    first_dout_edge = loop_start(record.time, record.dout, record.vdd, release, move)
     inside = record.time <= move
     grid, first = uniform(record.time[inside], record.outputs["o2"][inside], 1 / 320e6)
     centre, amplitude = envelope(grid, first, CENTRE, WINDOW)
-    wake, settled = settling_time(centre, amplitude, record.release(), SETTLED)
+    wake, settled = settling_time(centre, amplitude, release, SETTLED)
     bits = record.bits(first_edge, SAMPLES)
     sndr = sndr_short_record(bits, TONE_BIN / SAMPLES, BAND)
     np.savetxt(Path(sim.folder) / "bits.txt", bits, fmt="%d")
     print(f"code = {code}")
-    print(f"release_us = {record.release() * 1e6:.4f}")
+    print(f"release_us = {release * 1e6:.4f}")
     print(f"settled_envelope_v = {settled:.4f}")
+    print(f"first_dout_edge_us = {first_dout_edge * 1e6:.4f}")
     print(f"tone_move_us = {move * 1e6:.4f}")
     print(f"first_sample_us = {first_edge * 1e6:.4f}")
     print(f"seconds_per_us = {seconds / (stop * 1e6):.2f}")
