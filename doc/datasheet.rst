@@ -82,7 +82,9 @@ written by ``python3 -m kimbp.plots``).
 The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, plot written
 by the modulator bench in the CI run of commit c91687a). Its SNDR is 65.1 dB against the 56 dB of the
 specification, and the macro drew 14.9 mW from both supplies while converting (same run). Over six start phases of
-the tone the same deck reads 59.6 to 66.1 dB (design notes, SNDR budget).
+the tone the same deck reads 59.6 to 66.1 dB (design notes, SNDR budget). After a wake-up in which pd is asserted
+again for three clocks, 512 clocks with the tone on bin 129 of 512 (8.0625 MHz) read 59.2 to 67.2 dB over the
+five corners (schematic, wakeup bench through ``signoff sim``).
 
 .. image:: spectrum_tt.png
 

@@ -372,6 +372,81 @@ Noise notch above the band
    every corner's code. The tt code moved from 89 to 100, and the modulator record read 59.4 dB (modulator bench
    through signoff sim, schematic) with its noise minimum in the band.
 
+Function record after wake-up
+   The wakeup record kept its tone at exactly 8 MHz, where the third harmonic aliases onto the tone, so
+   ``sndr_short_record`` refused the record and the function row had no figure. Fix: the same transient goes on
+   after the wake-up record with the tone off fs/4. pd falls at 0.2 us, rises again for three clocks at 0.3875 us
+   while the sequencer counts its settling clocks, and falls at 0.4813 us, from which the wake-up time runs. The
+   wake-up record ends 4 us later. At the next rising zero crossing of the 8 MHz tone (4.5 us) a bench-side
+   behavioural source moves the tone to bin 129 of 512 (8.0625 MHz) with a continuous phase, through the same
+   50 Ohm. The 512 clocks are read from 128 clocks after the move (8.5 us), and the record ends at 24.5 us. At 512
+   clocks the tone's third harmonic falls on bin 125, outside the band, so the function_tt row judges distortion.
+   On the ideal loop after the same move, ``tests/test_estimator.py`` reads a median of 65.2 dB over 24 such
+   records against 67.7 dB on the long record, worst 59.6 dB.
+
+   Read from every start between the move and 192 clocks after it (runs of the bench with 192 clocks before the 512),
+   tt gave 59.1 dB at the move, 59.1 to 66.0 dB for starts up to 95 clocks and 66.1 to 67.4 dB from 96 to 192.
+   ss_cold gave 58.5 to 59.9 dB and 58.4 to 63.4 dB over the same starts. The bench's own 128-clock runs rose from
+   52.7 dB at the move to 60.0 dB at ss_hot, 59.7 to 60.7 dB at ff_hot and 59.2 to 60.6 dB at ff_cold. The rise does
+   not follow the move. With the move 0.5 us later the tt reading fell from 63.2 dB at the move to 60.5 dB and rose
+   to 63.7 dB, and with the move 1 us later the ss_hot reading stayed within 57.0 to 58.9 dB. Over 40 moves of the
+   ideal loop (a study run outside the tests) the reading 128 clocks after the move differs from the one at the move
+   by 0.0 dB on average, with a standard deviation of 2.5 dB. A 512-clock reading of the transistor loop therefore
+   spreads by up to 8 dB with its start, and no settling of the move is separable from that spread. The bench reads
+   from 128 clocks after the move, 32 clocks beyond the start from which the tt reading stayed above 66 dB, which
+   also keeps clear of the lowest reading seen (52.7 dB at ss_hot at the move).
+
+   A copy of the bench with the move at 5.5 us stopped at tt at 15.09 us on a too small timestep at vdda (chgtol
+   1e-15), the failure of the entry on the timestep in the whole macro (Simulation). A copy of that deck with
+   chgtol 5e-16 ran past it to 16 us on 1.15 times the time points. The bench keeps 1e-15, on which its own
+   24.5 us decks ran through at all five corners; a stop fails the wakeup and function rows.
+
+   The runs below are ``signoff sim`` of the wakeup bench at each corner's code (schematic). dout first moves at
+   0.954 us at every corner, 15 clocks after the last release, so the loop started from the count after the
+   toggle. A count left running from the first release would have started it about 0.28 us earlier, and the bench
+   refuses a first edge of dout less than 11 clocks after the last release. From the last release the wake-up
+   differs by -0.08 to +0.07 us from the single release of the runs at chgtol 1e-15 (Simulation, timestep too
+   small in the whole macro) at tt, ss_cold, ss_hot and ff_hot. The ss_cold, ss_hot and ff_hot runs were of the
+   bench before it checked dout, with the same deck and figures; the check was applied to their records after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - Wake-up (us)
+        - SNDR (dB)
+        - Seconds per us here
+      * - tt
+        - 99
+        - 1.169
+        - 67.19
+        - 19.7
+      * - ss_cold
+        - 19
+        - 1.159
+        - 59.16
+        - 21.6
+      * - ss_hot
+        - 8
+        - 1.262
+        - 60.01
+        - 19.3
+      * - ff_hot
+        - 202
+        - 1.266
+        - 60.67
+        - 18.7
+      * - ff_cold
+        - 217
+        - 1.259
+        - 60.64
+        - 20.9
+
+   A corner took 8 minutes here with up to five other ngspice runs on the machine. CI's stock ngspice ran the
+   4.2 us record of commit c91687a at 109 to 126 s per us, so the 24.5 us record needs about 45 to 51 minutes a
+   corner there. The run's limit is 70 minutes and the bench's 75.
+
 Loss angles
 -----------
 
@@ -782,7 +857,9 @@ Wakeup record shortened
    with the settled value over the last 1.5 us, read within 0.03 us of their full length (ff_cold 1.272 against
    1.300 us), and from 1.5 us after release their envelopes stayed within 5.5% of the settled value. A 1 us span
    was too short: the ff_hot wakeup run without chgtol wandered 8% about its settled value and ended outside the
-   band. The bench now releases pd at 0.2 us and stops at 4.2 us with a 1.5 us settled span.
+   band. The bench then released pd at 0.2 us and stopped at 4.2 us with a 1.5 us settled span. The wake-up
+   record now ends 4 us after the last release of pd, and the transient goes on for the function record (Whole
+   macro).
 
 CI past its time limit
    The CI run of commit 07c9267 took 117 minutes and 393 CPU-minutes on 8 cores here, and the project's own CI did

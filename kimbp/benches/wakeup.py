@@ -25,9 +25,9 @@ SETTLED = 1.5e-6
 TONE_BIN = 129
 SAMPLES = 512
 # At tt the 512 clocks read 59.1 dB when they started at the move and 66.1 to 67.4 dB when they started 96 to 192
-# clocks after it, so the record starts 128 clocks after the move, 32 clocks of margin. At ss_cold the same
-# reading fell from 59.8 to 58.4 dB over the first 96 clocks and rose to 63.4 dB at 192, and the ideal loop read
-# as high at the move as later, so part of that rise is the reading's own spread with its start.
+# clocks after it, so they start 128 clocks after the move, 32 clocks of margin. With the move 0.5 us later the tt
+# reading fell from 63.2 to 60.5 dB and rose again, and the ideal loop reads as high at the move as later, so much
+# of that rise is the reading's own spread with its start.
 SETTLE = 128
 
 

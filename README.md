@@ -30,8 +30,8 @@ figures are the worst over the five corners of the CI run of commit c91687a (`.c
 | no_oscillation, decay ratio over 3 us, at rest and around the running trajectory | at most 0.95 | 0.864 | ss_hot, code 8, around the trajectory (0.725 at rest) | ringdown | met |
 | psrr at 8 MHz, referred to the input, balanced rest state | at least 40 dB | 178.6 dB | tt (179 to 188 dB, the numerical residue of a symmetric netlist) | psrr | met; the state is not yet a bench-checked stand-in for the running loop, pending |
 | psrr_mismatch, 30 samples at tt | at least 40 dB | 39.5 dB | tt, sample 26 (39.5 to 65.3 dB, one below 40) | psrr | missed, pending |
-| wakeup, release to envelope within 10% | at most 2 us | 1.25 us | tt (1.19 to 1.25 us over the five corners) | wakeup | met |
-| function, SNDR after wake-up | at least 50 dB | not measured | | wakeup | coherent-tone record not built, pending |
+| wakeup, last release of pd to envelope within 10% | at most 2 us | 1.27 us | ff_hot (1.16 to 1.27 us over the five corners, `signoff sim` of the wakeup bench, not a CI run) | wakeup | met |
+| function, 512-clock SNDR after wake-up, bin 129 | at least 50 dB | 59.2 dB | ss_cold (59.2 to 67.2 dB over the five corners, same runs) | wakeup | met |
 | powerdown, supply current with the tune pins counted | at most 5 uA | 5.39 uA | ff_hot, mid code (1.95 uA into the tune pins) | powerdown | missed, pending |
 | stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 76.6 deg | ss_cold | stability | met |
 | stability_cm, phase margin, same codes | at least 45 deg | 76.0 deg | ff_hot | stability | met |
@@ -81,6 +81,8 @@ running, it took 46 minutes on 8 cores and 238 CPU-minutes. The modulator bench 
 simulated microsecond, the ringdown bench 17 to 18 minutes a corner, most of it in its replay around the running
 trajectory, and the wakeup bench 8 to 9 minutes a corner at 109 to 126 s per simulated microsecond, with the other
 benches beside it. The 100 s per microsecond and 75 minutes aimed at are met; the 200 CPU-minutes are not.
+The wakeup record has since grown from 4.2 to 24.5 us for the function row, which at those rates takes 45 to 51
+minutes a corner in CI, beside the modulator record.
 
 ## Ports
 
