@@ -486,6 +486,14 @@ The flow took about 50 s on one thread, the bench under 1 s. The planted logic f
 (``tests/faults/clk_q_gate_only.patch``) takes clk_q from the loop's clock gate alone. In a patched copy rebuilt with
 ``make sequencer`` the bench read 4 failed checks, 2 in each view: clk_q stayed high after pd rose with clk high.
 
+Seven flip-flops are the least that keep every output's clock edge (bias_en after edge 3, loop_en and ready after
+edge 11, clk_q from edge 12) with two synchroniser stages that nothing else shares: two stages, bias_en, loop_en and
+three bits for the eight settling states. A variant with five flip-flops, in which the synchroniser's two stages
+count the settling states once bias_en is set, passed the bench on its RTL and its yosys netlist (a study outside
+the tree) with 280 transistors against 306. It puts a multiplexer between the two synchroniser stages, and the
+step from eight to seven flip-flops had saved only 2% of the whole macro's simulation time, so the sequencer keeps
+its seven.
+
 Power grid on a small core
    With a core utilisation of 20% the core was 49 um wide and the stock grid stopped the floorplan (PDN-0185),
    because its TopMetal1 straps need 53.6 um with their offset. Fix: a fixed core of 60 um in a die of 95 um.

@@ -212,11 +212,12 @@ project's terms, with what is fixed and what is open in this tree.
      - serious
      - Fixed. ``sndr_short_record`` uses a periodic Hann window read in one-bin slices inside the band, fits the
        tone on the windowed record, and takes only a coherent tone off fs/4. ``sndr_fft`` scales the noise for
-       the band bins that the tone takes. The modulator bench uses bin 257 of 1024. The wakeup bench keeps its
-       tone at 8 MHz and no longer prints an SNDR; its coherent-tone transient is open.
+       the band bins that the tone takes. The modulator bench uses bin 257 of 1024. The wakeup bench moves its
+       tone to bin 129 of 512 after the wake-up record and reads 512 clocks from 128 clocks after the move.
      - ``tests/test_estimator.py``: 24 records of the ideal loop at each length, median within 3 dB of the long
        record and worst at least 3 dB above the row's limit (1024 clocks: median 69.3 against 70.6 dB, worst
-       64.8 dB; 512 clocks: 65.3 against 67.7 dB, worst 61.6 dB).
+       64.8 dB; 512 clocks: 65.3 against 67.7 dB, worst 61.6 dB), and the wakeup record's shape on the ideal
+       loop, with the move, 128 clocks of settling and 512 clocks (65.2 against 67.7 dB, worst 59.6 dB).
    * - R2
      - The whole macro ran at 175 s per simulated microsecond, so the function_tt record could not run in CI.
      - serious
@@ -251,7 +252,7 @@ project's terms, with what is fixed and what is open in this tree.
    * - R5
      - Power-down current of 5.5 uA at ff_hot against 5 uA.
      - serious
-     - Open. The leaner sequencer takes 0.69 uA from vddd; the total is 5.54 uA.
+     - Fixed by R12 and R13: 3.48 uA at ff_hot and its code.
      - powerdown bench at ff_hot.
    * - R6
      - Whole-macro transients stop at a clock edge on a too small timestep.
