@@ -334,17 +334,22 @@ vcm 1.7 mV high
 Tune pins in power-down
    At ff_hot the tune pins carried 1.95 uA in power-down at mid code (powerdown bench, schematic), which counts as
    supply current. Cause: the bank switches held their gates at vdda while the loop filter sat at vss, and the
-   gate current of the wide switches flowed from the pins. Fix: a transmission gate and a pull-down per bit at the
-   top level, 24 transistors, which pass each bit at full swing in operation and pull every switch gate to vss in
-   power-down. The NMOS pass devices take bias_en, so the gate needs no inverter. At ff_hot and the corner's code
-   the tune pins then carry 0.04 uA (powerdown bench), and bit 7's switch gates settle within 40 ns of bias_en at
-   ss_cold with every bit high, 250 ns before loop_en (study deck of the macro, schematic).
+   gate current of the wide switches flowed from the pins. A first fix, a transmission gate and a pull-down per bit
+   at the top level, cut that to 0.04 uA but joined each pin to vdda through the pass PMOS's junctions, so that a
+   pin driven while vdda is down would power vdda, and it switched bit 7's 8 banks onto the pin at every wake-up.
+   Fix: a static gate on vdda per bit (``tune_gate``, an inverter and a two-input NOR with pd_analog, 6
+   transistors), which pulls every switch gate to vss in power-down and leaves each pin two small gates. At ff_hot
+   and the corner's code the tune pins carry no measurable current and vdda 2.80 uA (powerdown bench, ``signoff
+   sim``, schematic), and bit 7's gate rises within 30 ns of pd_analog's fall into the eight banks at ss_cold
+   (18 ns at ff_hot; a study deck of the cell with its load), against 250 ns from bias_en to loop_en.
 
 Power-down current by block
    The powerdown bench runs the trim search first and holds the tune pins at the corner's own code. At ff_hot,
-   code 201, it reads 3.48 uA: 2.75 uA from vdda, 0.69 uA from vddd and 0.04 uA into the tune pins (``signoff
-   sim``, schematic). A study copy of its deck with a zero-volt source in each block's supply gives the split
-   below, with the clock running into clk as in the bench.
+   code 201, it read 3.48 uA with the transmission gate: 2.75 uA from vdda, 0.69 uA from vddd and 0.04 uA into the
+   tune pins (``signoff sim``, schematic). A study copy of its deck with a zero-volt source in each block's supply
+   gives the split below, with the clock running into clk as in the bench. With the static gate the bench reads
+   3.49 uA, 2.80 uA from vdda, 0.69 uA from vddd and none into the tune pins; the gate's share of vdda was not split
+   out.
 
    .. list-table::
       :header-rows: 1

@@ -345,9 +345,9 @@ simulator's cost. The table gives each finding in the project's terms, with what
      - In power-down the tune pins carry current that idd_ua left out, because the bank switches hold their gates
        at vdda over a loop filter at vss.
      - serious
-     - Fixed. A transmission gate and a pull-down per bit at the top level pull every bank switch gate to vss in
-       power-down, and the tune pins carry 0.04 uA at ff_hot. The powerdown bench runs at the corner's trimmed code
-       and prints ``idd_vdda_ua``, ``idd_vddd_ua`` and ``idd_tune_ua`` beside their sum, ``idd_ua``.
+     - Fixed. A static gate on vdda per bit (``tune_gate``) pulls every bank switch gate to vss in power-down, and
+       the tune pins see only two small gates. The powerdown bench runs at the corner's trimmed code and prints
+       ``idd_vdda_ua``, ``idd_vddd_ua`` and ``idd_tune_ua`` beside their sum, ``idd_ua``.
      - powerdown bench at ff_hot.
    * - R14
      - The nominal psrr row reads numerical residue, and 3 of the 30 samples read below 40 dB.

@@ -14,15 +14,17 @@ def level(edges):
     return 1.2 * (np.searchsorted(np.asarray(edges), TIME, side="right") % 2 == 0)
 
 
-def test_last_release_is_the_fall_after_the_toggle():
-    assert wakeup.last_release(TIME, level(wakeup.RELEASES), 1.2) == pytest.approx(wakeup.RELEASES[2], abs=10e-12)
+def test_releases_are_the_falls_before_and_after_the_toggle():
+    first, last = wakeup.releases(TIME, level(wakeup.RELEASES), 1.2)
+    assert first == pytest.approx(wakeup.RELEASES[0], abs=10e-12)
+    assert last == pytest.approx(wakeup.RELEASES[2], abs=10e-12)
 
 
 @pytest.mark.parametrize("edges", [wakeup.RELEASES[:1], wakeup.RELEASES[:2],
                                    (wakeup.RELEASES[0], wakeup.RELEASES[1] + PERIOD, wakeup.RELEASES[2])])
-def test_last_release_refuses_a_pd_without_the_toggle(edges):
+def test_releases_refuse_a_pd_without_the_toggle(edges):
     with pytest.raises(MeasurementError):
-        wakeup.last_release(TIME, level(edges), 1.2)
+        wakeup.releases(TIME, level(edges), 1.2)
 
 
 def test_loop_start_after_the_count_from_the_last_release():

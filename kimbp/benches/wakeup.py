@@ -10,7 +10,8 @@ from kimbp.macro_benches import FS, PERIOD, Record, Timer, macro_deck, run
 from kimbp.spectrum import MeasurementError, sndr_short_record
 
 # pd is released, asserted again for three clocks while the sequencer counts its settling clocks, and released
-# again; the wake-up runs from the last release.
+# again. The row reads the wake-up from the first release, so that the toggle's nine clocks count against it and the
+# bias that ran before the toggle never shortens a cold start.
 RELEASES = (0.2e-6, 0.2e-6 + 6 * PERIOD, 0.2e-6 + 9 * PERIOD)
 # two synchroniser clocks, bias_en, eight settling states and loop_en
 COUNT = 11
@@ -31,12 +32,12 @@ SAMPLES = 512
 SETTLE = 128
 
 
-def last_release(time, pd, vdd):
-    """The last fall of pd, once pd has fallen, risen and fallen again at RELEASES."""
+def releases(time, pd, vdd):
+    """The first and last falls of pd, once pd has fallen, risen and fallen again at RELEASES."""
     rising, falling = crossings(time, pd, vdd / 2)
     if rising.size != 1 or falling.size != 2 or not np.allclose(np.sort(np.r_[rising, falling]), RELEASES, atol=1e-9):
         raise MeasurementError(f"pd rises at {rising} and falls at {falling}, not at {RELEASES}")
-    return float(falling[-1])
+    return float(falling[0]), float(falling[-1])
 
 
 def loop_start(time, dout, vdd, release, move):
@@ -63,22 +64,24 @@ def main():
     run(sim, "wakeup", macro_deck(code, tone, -6.0, RELEASES, stop, "wakeup"), minutes=70, chgtol="1e-15")
     seconds = timer.seconds()
     record = Record(sim, "wakeup")
-    release = last_release(record.time, record.pd, record.vdd)
+    first_release, release = releases(record.time, record.pd, record.vdd)
     first_dout_edge = loop_start(record.time, record.dout, record.vdd, release, move)
     inside = record.time <= move
     grid, first = uniform(record.time[inside], record.outputs["o2"][inside], 1 / 320e6)
     centre, amplitude = envelope(grid, first, CENTRE, WINDOW)
-    wake, settled = settling_time(centre, amplitude, release, SETTLED)
+    wake, settled = settling_time(centre, amplitude, first_release, SETTLED)
     bits = record.bits(first_edge, SAMPLES)
     sndr = sndr_short_record(bits, TONE_BIN / SAMPLES, BAND)
     np.savetxt(Path(sim.folder) / "bits.txt", bits, fmt="%d")
     print(f"code = {code}")
+    print(f"first_release_us = {first_release * 1e6:.4f}")
     print(f"release_us = {release * 1e6:.4f}")
     print(f"settled_envelope_v = {settled:.4f}")
     print(f"first_dout_edge_us = {first_dout_edge * 1e6:.4f}")
     print(f"tone_move_us = {move * 1e6:.4f}")
     print(f"first_sample_us = {first_edge * 1e6:.4f}")
     print(f"seconds_per_us = {seconds / (stop * 1e6):.2f}")
+    print(f"wakeup_last_release_us = {(wake + first_release - release) * 1e6:.4f}")
     print(f"wakeup_us = {wake * 1e6:.4f}")
     print(f"sndr_db = {sndr:.2f}")
 
