@@ -41,7 +41,8 @@ rd d_source d 50
 vdb db_source 0 pwl(0 0 1u {0.7*vdd})
 rdb db_source db 50
 * the input driver's common mode follows vcm and draws no current from it
-edriver drive_cm 0 vcm 0 1
+edriver drive_sense 0 vcm 0 1
+rdriver drive_sense drive_cm 10
 vinp inp_source drive_cm 0
 rinp inp_source inp 50
 vinn inn_source drive_cm 0
