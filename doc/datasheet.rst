@@ -68,6 +68,13 @@ Operating conditions
      - 20 uA into the pin
    * - Full scale
      - 0.5 V peak differential at inp, inn, on vcm
+   * - Input drive
+     - differential, with its common mode taken from vcm through a high-impedance sense; the inputs follow vcm
+       into power-down or go to high impedance
+   * - vcm
+     - vdda/2 from a divider of about 8.5 kOhm with 10 pF (about 85 ns); no DC load
+   * - tune7 to tune0
+     - static, at most vdda, low while vdda is down
 
 Characterisation
 ----------------

@@ -160,7 +160,17 @@ Supply rejection in a state the loop never holds
    with 30 mV on vdda at bin 254, 7.94 MHz, schematic) shows no spur: the bitstream's bin at the ripple reads
    -94.6 dBc against -61 to -89 dBc in the neighbouring band bins off the tone, and the SNDR reads 60.4 dB. A spur
    below the highest of them puts the running loop's rejection above about 43 dB, where the held state's 26 dB
-   would have put it near -44 dBc. That check is now ``make psrr-running`` (Supply rejection of the running loop
+   would have put it near -44 dBc. That check is now ``make psrr-running`` (Bench sources returning current into vcm
+   The benches referred their input sources to vcm, so the common-mode current of the input resistors, with the
+   virtual grounds 6 to 12 mV above vcm in operation at ss_cold, flowed into vcm, which after the filter is a
+   divider of about 8.5 kOhm. A driver senses vcm through a high-impedance input and returns that current to its
+   own supply. Fix: every bench takes its sources' common mode from a copy of vcm with 10 Ohm of output
+   resistance. A copy with no output resistance failed the resonator bench's replay operating point at ss_cold,
+   which the 10 Ohm cures. At tt the modulator bench read 63.6 dB with the copy of no output resistance and 61.3
+   dB with 10 Ohm, against 60.9 dB with the sources on vcm (``signoff sim``, schematic), all within the spread of
+   one record with its start.
+
+Supply rejection of the running loop
    under Whole macro); it has not run on the mismatch samples.
 
 Op-amp
@@ -592,8 +602,10 @@ Function record after wake-up
    The wakeup record kept its tone at exactly 8 MHz, where the third harmonic aliases onto the tone, so
    ``sndr_short_record`` refused the record and the function row had no figure. Fix: the same transient goes on
    after the wake-up record with the tone off fs/4. pd falls at 0.2 us, rises again for three clocks at 0.3875 us
-   while the sequencer counts its settling clocks, and falls at 0.4813 us, from which the wake-up time runs. The
-   wake-up record ends 4 us later. At the next rising zero crossing of the 8 MHz tone (4.5 us) a bench-side
+   while the sequencer counts its settling clocks, and falls at 0.4813 us. The row's wake-up time runs from the
+   first release, so that the toggle's nine clocks count against it and the bias that ran before the toggle cannot
+   shorten a cold start; the time from the last release is printed beside it. The wake-up record ends 4 us after
+   the last release. At the next rising zero crossing of the 8 MHz tone (4.5 us) a bench-side
    behavioural source moves the tone to bin 129 of 512 (8.0625 MHz) with a continuous phase, through the same
    50 Ohm. The 512 clocks are read from 128 clocks after the move (8.5 us), and the record ends at 24.5 us. At 512
    clocks the tone's third harmonic falls on bin 125, outside the band, so the function_tt row judges distortion.
@@ -617,50 +629,56 @@ Function record after wake-up
    chgtol 5e-16 ran past it to 16 us on 1.15 times the time points. The bench keeps 1e-15, on which its own
    24.5 us decks ran through at all five corners; a stop fails the wakeup and function rows.
 
-   The runs below are ``signoff sim`` of the wakeup bench at each corner's code (schematic). dout first moves at
+   The runs below are ``signoff sim`` of the wakeup bench at each corner's code on commit 7e3e9e6 (schematic), with
+   the static tune gate, the vcm filter and the input driver of the design review's R20. dout first moves at
    0.954 us at every corner, 15 clocks after the last release, so the loop started from the count after the
    toggle. A count left running from the first release would have started it about 0.28 us earlier, and the bench
-   refuses a first edge of dout less than 11 clocks after the last release. From the last release the wake-up
-   differs by -0.08 to +0.07 us from the single release of the runs at chgtol 1e-15 (Simulation, timestep too
-   small in the whole macro) at tt, ss_cold, ss_hot and ff_hot. The ss_cold, ss_hot and ff_hot runs were of the
-   bench before it checked dout, with the same deck and figures; the check was applied to their records after.
+   refuses a first edge of dout less than 11 clocks after the last release. Timed from the last release, the
+   wake-up reads 0.07 to 0.10 us shorter than the single releases with the vcm filter (1.241 us at tt and 1.259 us
+   at ss_cold, ``signoff sim``), because the bias ran for about 100 ns before the toggle.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
         - Code
-        - Wake-up (us)
+        - Wake-up from the first release (us)
+        - From the last release (us)
         - SNDR (dB)
         - Seconds per us here
       * - tt
         - 99
-        - 1.169
-        - 67.19
-        - 19.7
+        - 1.494
+        - 1.212
+        - 60.32
+        - 20.3
       * - ss_cold
         - 19
-        - 1.159
-        - 59.16
-        - 21.6
+        - 1.559
+        - 1.278
+        - 63.81
+        - 21.2
       * - ss_hot
         - 8
+        - 1.544
         - 1.262
-        - 60.01
-        - 19.3
-      * - ff_hot
-        - 202
-        - 1.266
-        - 60.67
-        - 18.7
+        - 63.02
+        - 19.0
       * - ff_cold
         - 217
-        - 1.259
-        - 60.64
-        - 20.9
+        - 1.547
+        - 1.266
+        - 62.11
+        - 20.3
+      * - ff_hot
+        - 202
+        - 1.547
+        - 1.266
+        - 64.77
+        - 19.0
 
-   A corner took 8 minutes here with up to five other ngspice runs on the machine. CI's stock ngspice ran the
-   4.2 us record of commit c91687a at 109 to 126 s per us, so the 24.5 us record needs about 45 to 51 minutes a
+   A corner took 8 minutes here with up to seven other ngspice runs on the machine. CI's stock ngspice ran the
+   4.2 us record of commit c91687a at 109 to 126 s per us, so the 24.5 us record needs about 45 to 52 minutes a
    corner there. The run's limit is 70 minutes and the bench's 75.
 
 Loss angles

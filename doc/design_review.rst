@@ -389,3 +389,84 @@ simulator's cost. The table gives each finding in the project's terms, with what
      - moderate
      - None. The kit's model cards stay, and chgtol stays where a run needs it.
      - none
+
+Review of the power-down, supply and wake-up changes
+----------------------------------------------------
+
+After the tune gating, the vcm filter and the function record in the wakeup transient, a reviewer given the
+specification and the plan read the changed cells, levels and benches, with no simulation. The table gives each
+finding and what this tree does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 30 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The vcm filter raised the rest-state mismatch figure at tt from 39.5 to 47.3 dB, while the running loop's
+       band figure at tt read 42.0 dB before and after it. At ff_hot the rest-state samples read 37.2 dB at the
+       worst, where the row is not judged.
+     - serious
+     - Open. The running loop's path from the supply to the decisions is not separated, and the DACs' PMOS
+       half-sources are not cascoded. The datasheet states the ff_hot figure.
+     - ``psrr_state`` in ``signoff/pending``; ``make psrr-running``.
+   * - R20
+     - The benches' input sources returned their common-mode current into vcm, which is now a divider of about
+       8.5 kOhm, where a driver senses vcm through a high-impedance input.
+     - moderate
+     - Fixed. Every bench drives its inputs from a common mode that follows vcm through 10 Ohm and draws nothing
+       from it (``edriver`` in ``supplies``). The datasheet states vcm's impedance and the rules for the driver.
+     - every bench.
+   * - R21
+     - With pd asserted again during the wake-up, the bias ran about 100 ns before the last release, so a wake-up
+       timed from that release started warm and read 0.07 to 0.10 us shorter than a cold start.
+     - moderate
+     - Fixed. The wakeup row is timed from the first release, so the toggle's nine clocks count against it; the
+       time from the last release is printed beside it.
+     - wakeup bench at every corner.
+   * - R22
+     - vcm's time constant of about 85 ns leaves it a few per cent low when loop_en rises 250 ns after bias_en.
+     - moderate
+     - Covered, not changed. The wakeup row includes that start at every corner.
+     - wakeup bench.
+   * - R23
+     - At 512 clocks the third harmonic of bin 129 falls outside the band, so the function row cannot see the
+       op-amps' distortion, and the estimator's 3 dB is a median over records, with single records up to 8 dB low.
+     - moderate
+     - Stated. The README and datasheet say that distortion is judged by function_tt at tt and by
+       ``distortion_hd3`` (pending), and that the 3 dB is the median of 24 records of the ideal loop. A 1024-clock
+       record at ss_hot is not built.
+     - ``tests/test_estimator.py``; ``distortion_hd3`` in ``signoff/pending``.
+   * - R24
+     - The first tune gate, a transmission gate, joined each tune pin to vdda through junctions, so that a pin
+       driven while vdda is down would power vdda, and switched bit 7's banks onto the pin at every wake-up.
+     - moderate
+     - Fixed. A static gate on vdda per bit (``tune_gate``) leaves each pin two small gates.
+     - powerdown bench; wakeup bench.
+   * - R25
+     - The tune gate's settling was shown at one corner and its margin to loop_en was misstated.
+     - minor
+     - Fixed in part. A study deck of the cell driving bit 7's eight banks gives 30 ns at ss_cold and 18 ns at
+       ff_hot from pd_analog's fall, against 250 ns from bias_en to loop_en. No bench prints it.
+     - design notes, tune pins in power-down.
+   * - R26
+     - The tune gate was written as transistors in a SPICE level, where leaf cells are xschem schematics.
+     - moderate
+     - Fixed. ``tune_gate`` is an xschem leaf cell among the library cells.
+     - ``make all``; the macro benches' cell lists.
+   * - R27
+     - The README and datasheet quoted figures from before the vcm filter and the tune gate.
+     - moderate
+     - Fixed by the CI run that the README names.
+     - README results.
+   * - R28
+     - A copy of the 24.5 us wakeup deck stopped on a too small timestep at 15.09 us, and one stop fails both the
+       wakeup and the function rows.
+     - moderate
+     - Open. The bench keeps chgtol 1e-15, on which its decks run through at the five corners. chgtol 5e-16 ran
+       past that stop on 1.15 times the time points.
+     - wakeup bench at every corner.
