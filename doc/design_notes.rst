@@ -166,9 +166,9 @@ Supply rejection in a state the loop never holds
    divider of about 8.5 kOhm. A driver senses vcm through a high-impedance input and returns that current to its
    own supply. Fix: every bench takes its sources' common mode from a copy of vcm with 10 Ohm of output
    resistance. A copy with no output resistance failed the resonator bench's replay operating point at ss_cold,
-   which the 10 Ohm cures. At tt the modulator bench read 63.6 dB with the copy of no output resistance and 61.3
-   dB with 10 Ohm, against 60.9 dB with the sources on vcm (``signoff sim``, schematic), all within the spread of
-   one record with its start.
+   which the 10 Ohm cures. At tt the modulator bench read 60.9 dB with the sources on vcm and 63.6 dB with the
+   copy of no output resistance, both with the transmission gate of the first tune gating, and 61.3 dB with
+   10 Ohm and the static gate (``signoff sim``, schematic), all within the spread of one record with its start.
 
 Supply rejection of the running loop
    under Whole macro); it has not run on the mismatch samples.
