@@ -100,6 +100,16 @@ def sndr_short_record(samples, tone, band):
     return 10 * np.log10(power / noise)
 
 
+def _paired_spectra(with_ripple, without):
+    """The record length and the periodic-Hann power spectra of two records of equal length."""
+    records = [_clean(record, 64) for record in (with_ripple, without)]
+    count = records[0].size
+    if records[1].size != count:
+        raise MeasurementError(f"records of {count} and {records[1].size} samples")
+    window = np.hanning(count + 1)[:-1]
+    return count, [np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2 for record in records]
+
+
 def supply_spur(with_ripple, without, tone_bin, spur_bin):
     """The power at spur_bin relative to the tone at tone_bin, in dBc, of the record with a supply ripple, of the
     record without it, and of the spur resolved by their difference (None where the ripple record's bin is not
@@ -109,10 +119,7 @@ def supply_spur(with_ripple, without, tone_bin, spur_bin):
     two neighbours only, so the two bins must lie at least two bins apart. The loop's noise at the spur's bin is
     independent between the records and of equal mean power, so the difference of the two bins' powers leaves the
     spur's power."""
-    records = [_clean(record, 64) for record in (with_ripple, without)]
-    count = records[0].size
-    if records[1].size != count:
-        raise MeasurementError(f"records of {count} and {records[1].size} samples")
+    count, spectra = _paired_spectra(with_ripple, without)
     bins = []
     for value in (tone_bin, spur_bin):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 < value < count // 2:
@@ -120,10 +127,8 @@ def supply_spur(with_ripple, without, tone_bin, spur_bin):
         bins.append(int(value))
     if abs(bins[0] - bins[1]) < 2:
         raise MeasurementError(f"spur bin {spur_bin} lies under the window's main lobe of the tone at {tone_bin}")
-    window = np.hanning(count + 1)[:-1]
     relative = []
-    for record in records:
-        spectrum = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
+    for spectrum in spectra:
         if spectrum[bins[0]] <= 0:
             raise MeasurementError("no tone in a record")
         relative.append(spectrum[bins[1]] / spectrum[bins[0]])
@@ -138,10 +143,7 @@ def band_excess(with_ripple, without, tone_bin, band_bins):
     of the bins band_bins[0] to band_bins[1] of the record with ripple less that of the record without, each
     relative to its tone, leaving out the tone's bin and its two neighbours under the periodic Hann window. A
     ripple that raises the loop's noise over the band, rather than one bin, shows here."""
-    records = [_clean(record, 64) for record in (with_ripple, without)]
-    count = records[0].size
-    if records[1].size != count:
-        raise MeasurementError(f"records of {count} and {records[1].size} samples")
+    count, spectra = _paired_spectra(with_ripple, without)
     first, last = band_bins
     if not all(isinstance(value, (int, np.integer)) and not isinstance(value, bool)
                for value in (tone_bin, first, last)) or not 0 < first <= tone_bin <= last < count // 2:
@@ -149,10 +151,8 @@ def band_excess(with_ripple, without, tone_bin, band_bins):
     kept = [index for index in range(first, last + 1) if abs(index - tone_bin) > 1]
     if not kept:
         raise MeasurementError("no band bins are left beside the tone")
-    window = np.hanning(count + 1)[:-1]
     powers = []
-    for record in records:
-        spectrum = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
+    for spectrum in spectra:
         if spectrum[tone_bin] <= 0:
             raise MeasurementError("no tone in a record")
         powers.append(spectrum[kept].sum() / spectrum[tone_bin])

@@ -54,5 +54,6 @@ def main():
     for name, value in figures(bits["ripple"], bits["quiet"]).items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
 
+
 if __name__ == "__main__":
     main()
