@@ -40,12 +40,9 @@ vd d_source 0 pwl(0 0 1u {0.7*vdd})
 rd d_source d 50
 vdb db_source 0 pwl(0 0 1u {0.7*vdd})
 rdb db_source db 50
-* the input driver's common mode follows vcm and draws no current from it
-edriver drive_sense 0 vcm 0 1
-rdriver drive_sense drive_cm 10
-vinp inp_source drive_cm 0
+vinp inp_source vcm 0
 rinp inp_source inp 50
-vinn inn_source drive_cm 0
+vinn inn_source vcm 0
 rinn inn_source inn 50
 
 xloop inp inn sump sumn d db tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 reset vcm nbias pbias pd_analog vdda 0

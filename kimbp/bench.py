@@ -91,11 +91,7 @@ def supplies(digital=False, pd=0.0, ac_supply=0.0, ripple=None):
     (amplitude, frequency), puts a sine on vdda in transients."""
     wave = "" if ripple is None else f" sin({{vdd}} {ripple[0]:.5g} {ripple[1]:.7e})"
     lines = [f"vsupply vdda_source 0 dc {{vdd}} ac {ac_supply}{wave}", "rsupply vdda_source vdda 0.2",
-             f"iref 0 iref_pin dc {reference_current():.6g}", "riref iref_pin 0 10meg",
-             # The input driver senses vcm and sets its own common mode at drive_cm through 10 Ohm, so that the
-             # bench's sources return their current there and not into vcm, which is a filtered divider of about
-             # 8 kOhm. Without the 10 Ohm the replay's operating point failed at ss_cold.
-             "edriver drive_sense 0 vcm 0 1", "rdriver drive_sense drive_cm 10"]
+             f"iref 0 iref_pin dc {reference_current():.6g}", "riref iref_pin 0 10meg"]
     if digital:
         lines += ["vdigital vddd_source 0 {vddd}", "rdigital vddd_source vddd 0.2"]
     return "\n".join(lines)

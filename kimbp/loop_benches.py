@@ -86,8 +86,8 @@ def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, d
                    f"vdb db_source 0 {decisions['db']}", "rdb db_source db 50"]
     return "\n".join([
         supplies(digital=drivers or closed, ac_supply=ac_supply), bias_block(loop_en=closed), tune_sources(code),
-        f"{source('inp', inputs[0])} inp_source drive_cm {inputs[0]}", "rinp inp_source inp 50",
-        f"{source('inn', inputs[1])} inn_source drive_cm {inputs[1]}", "rinn inn_source inn 50",
+        f"{source('inp', inputs[0])} inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
+        f"{source('inn', inputs[1])} inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
         *driving,
         f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
         *load,
@@ -177,8 +177,8 @@ def ring_in_operation(sim, code, resonator, tag):
         output = "o2"
     else:
         body = loop_filter(code, inputs=("dc 0", "dc 0"), decisions=alternating(stop)) + "\n" + "\n".join([
-            f"vkickp kickp_source drive_cm {kick.format(0.4)}", "rkickp kickp_source xloop.vg3p 12k",
-            f"vkickn kickn_source drive_cm {kick.format(-0.4)}", "rkickn kickn_source xloop.vg3n 12k"])
+            f"vkickp kickp_source vcm {kick.format(0.4)}", "rkickp kickp_source xloop.vg3p 12k",
+            f"vkickn kickn_source vcm {kick.format(-0.4)}", "rkickn kickn_source xloop.vg3n 12k"])
         output = "o4"
     # Both switches conduct at the start, away from the rest state of the nodesets, and Newton fails from there, so
     # this run takes the transient operating point alone.
@@ -242,8 +242,8 @@ def ringdown_ratio(sim, code, tag):
             body = loop_filter(code, inputs=(pulse.format(0.1), pulse.format(-0.1)))
         else:
             body = loop_filter(code, inputs=("dc 0", "dc 0")) + "\n" + "\n".join([
-                f"vkickp kickp_source drive_cm {pulse.format(0.1)}", "rkickp kickp_source xloop.vg3p 12k",
-                f"vkickn kickn_source drive_cm {pulse.format(-0.1)}", "rkickn kickn_source xloop.vg3n 12k"])
+                f"vkickp kickp_source vcm {pulse.format(0.1)}", "rkickp kickp_source xloop.vg3p 12k",
+                f"vkickn kickn_source vcm {pulse.format(-0.1)}", "rkickn kickn_source xloop.vg3n 12k"])
         name = f"{tag}_{resonator}"
         run_from_rest(sim, name, body + "\n" + nodesets(sim, code) + f"""
 .control
@@ -336,8 +336,8 @@ def running_circuit(code, kick=None, drive=None):
         f"vtonep tonep 0 sin(0 {-amplitude:.5f} {REPLAY_TONE / PERIOD:.6e} 0 0 0)",
         f"vtonen tonen 0 sin(0 {amplitude:.5f} {REPLAY_TONE / PERIOD:.6e} 0 0 0)",
         f"vkickp kickp 0 {pulse.format(heights['res1'])}", f"vkickn kickn 0 {pulse.format(-heights['res1'])}",
-        f"vkick2p kick2p_source drive_cm {pulse.format(heights['res2'])}", "rkick2p kick2p_source xloop.vg3p 12k",
-        f"vkick2n kick2n_source drive_cm {pulse.format(-heights['res2'])}", "rkick2n kick2n_source xloop.vg3n 12k"])
+        f"vkick2p kick2p_source vcm {pulse.format(heights['res2'])}", "rkick2p kick2p_source xloop.vg3p 12k",
+        f"vkick2n kick2n_source vcm {pulse.format(-heights['res2'])}", "rkick2n kick2n_source xloop.vg3n 12k"])
 
 
 def replay_records(sim, code, tag, stop, kicks):

@@ -37,13 +37,13 @@ def pd_source(release):
 
 def tone_source(side, amplitude, tone, phase_deg):
     if np.ndim(tone) == 0:
-        return f"v{side} {side}_source drive_cm sin(0 {amplitude:.5f} {tone:.6e} 0 0 {phase_deg})"
+        return f"v{side} {side}_source vcm sin(0 {amplitude:.5f} {tone:.6e} 0 0 {phase_deg})"
     first, at, second = tone
     if not 0 < at or first <= 0 or second <= 0:
         raise ValueError(f"tone {tone!r} is not two frequencies and a time")
     # The cycles run on from the first frequency at the move, so the tone keeps its phase and has no step.
     cycles = f"(time < {at:.9e} ? {first:.9e}*time : {first * at:.12f} + {second:.9e}*(time - {at:.9e}))"
-    return (f"b{side} {side}_source drive_cm v={amplitude:.5f}*sin({2 * np.pi:.15f}*{cycles} + "
+    return (f"b{side} {side}_source vcm v={amplitude:.5f}*sin({2 * np.pi:.15f}*{cycles} + "
             f"{np.radians(phase_deg):.12f})")
 
 

@@ -40,9 +40,9 @@ def drive_lines(value):
     """Sources into res2's first virtual grounds through DRIVE_RESISTANCE, from vcm."""
     positive, negative = value
     return "\n".join([
-        f"{source('drivep', positive)} drivep_source drive_cm {positive}",
+        f"{source('drivep', positive)} drivep_source vcm {positive}",
         f"rdrivep drivep_source xloop.vg3p {DRIVE_RESISTANCE}",
-        f"{source('driven', negative)} driven_source drive_cm {negative}",
+        f"{source('driven', negative)} driven_source vcm {negative}",
         f"rdriven driven_source xloop.vg3n {DRIVE_RESISTANCE}"])
 
 
