@@ -161,14 +161,16 @@ Supply rejection in a state the loop never holds
    -94.6 dBc against -61 to -89 dBc in the neighbouring band bins off the tone, and the SNDR reads 60.4 dB. A spur
    below the highest of them puts the running loop's rejection above about 43 dB, where the held state's 26 dB
    would have put it near -44 dBc. That check is now ``make psrr-running`` (Bench sources returning current into vcm
-   The benches referred their input sources to vcm, so the common-mode current of the input resistors, with the
-   virtual grounds 6 to 12 mV above vcm in operation at ss_cold, flowed into vcm, which after the filter is a
+   The benches refer their input sources to vcm, so the common-mode current of the input resistors, with the
+   virtual grounds 6 to 12 mV above vcm in operation at ss_cold, flows into vcm, which after the filter is a
    divider of about 8.5 kOhm. A driver senses vcm through a high-impedance input and returns that current to its
-   own supply. Fix: every bench takes its sources' common mode from a copy of vcm with 10 Ohm of output
-   resistance. A copy with no output resistance failed the resonator bench's replay operating point at ss_cold,
-   which the 10 Ohm cures. At tt the modulator bench read 60.9 dB with the sources on vcm and 63.6 dB with the
-   copy of no output resistance, both with the transmission gate of the first tune gating, and 61.3 dB with
-   10 Ohm and the static gate (``signoff sim``, schematic), all within the spread of one record with its start.
+   own supply. A copy of vcm as the sources' common mode failed the resonator bench's replay operating point at
+   ss_cold. With 10 Ohm of output resistance that deck converged alone, but at ss_cold the stability, distortion,
+   resonator and ringdown benches then failed their operating points and the startup deck stopped on a too small
+   timestep at 0.78 us (``signoff sim`` of each bench, schematic). The benches keep their sources on vcm, and the
+   difference is open. At tt the modulator bench read 60.9 dB with the sources on vcm and 63.6 dB with the copy of
+   no output resistance, both with the transmission gate of the first tune gating, and 61.3 dB with 10 Ohm and the
+   static gate, all within the spread of one record with its start.
 
 Supply rejection of the running loop
    under Whole macro); it has not run on the mismatch samples.

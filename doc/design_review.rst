@@ -418,9 +418,11 @@ finding and what this tree does about it.
      - The benches' input sources returned their common-mode current into vcm, which is now a divider of about
        8.5 kOhm, where a driver senses vcm through a high-impedance input.
      - moderate
-     - Fixed. Every bench drives its inputs from a common mode that follows vcm through 10 Ohm and draws nothing
-       from it (``edriver`` in ``supplies``). The datasheet states vcm's impedance and the rules for the driver.
-     - every bench.
+     - Open. A copy of vcm as the sources' common mode, with or without 10 Ohm of output resistance, failed the
+       operating points of the stability, distortion, resonator and ringdown decks at ss_cold and stopped the
+       startup deck there, so the benches keep their sources on vcm. The datasheet states vcm's impedance and the
+       rules for the driver.
+     - none; design notes, bench sources returning current into vcm.
    * - R21
      - With pd asserted again during the wake-up, the bias ran about 100 ns before the last release, so a wake-up
        timed from that release started warm and read 0.07 to 0.10 us shorter than a cold start.
