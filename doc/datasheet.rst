@@ -110,7 +110,8 @@ to 69% above at ss_hot (design notes). With the DACs' decisions alternating ever
 Supply rejection is measured in the balanced rest state, where the supply reaches the differential output only
 through mismatch. The running loop has a path of its own: 30 mV on vdda in band raises the in-band noise of the
 nominal circuit by 2.3 to 4.6 dB, at least 42.0 dB below the ripple referred to the input at tt and 41.0 dB at
-ff_hot (``make psrr-running``, outside CI, design notes). At crossings of the operating ranges outside the five corners, Q at mid
+ff_hot (``make psrr-running``, outside CI, design notes). At ff_hot, where the mismatch row is not judged, the 30
+samples read 37.2 to 58.1 dB in the rest state (psrr bench through ``signoff sim``, schematic). At crossings of the operating ranges outside the five corners, Q at mid
 code falls to 35 with wcs passives and res1 grows at mid code at ff, 85 C and 1.08 V (design notes). DAC3 and
 DAC4 each end in a half unit, a cell at half width, whose tail carries 2.45 uA at tt where half of a full cell's is
 2.59 uA. The preamp's tail has less than 50 mV of headroom at the slow corners. The thermal noise figure is an
