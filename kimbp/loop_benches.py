@@ -116,14 +116,15 @@ def nodesets(sim, code, circuit=None, prefix=""):
     if not path.exists():
         name = f"{prefix}operating_point"
         # Newton in each deck that starts from these nodesets sets the accuracy, so the transient takes reltol 1e-3,
-        # which halves its time.
+        # which halves its time. A circuit with the quantizer takes chgtol 3e-15, as the macro transients do: at
+        # ss_cold, with vcm filtered, the closed loop's transient stopped on a too small timestep without it.
         sim.run(name, (circuit or loop_filter(code)) + f"""
 .control
 {SETTLING}
 op
 print all > {name}.txt
 .endc
-""", reltol="1e-3")
+""", reltol="1e-3", extra="chgtol=3e-15" if circuit else "")
         printed = sim.folder / f"{name}.txt"
         if not printed.exists():
             raise SimulationError(f"{name}.txt was not written")

@@ -58,10 +58,11 @@ def main():
     stop = first_edge + SAMPLES * PERIOD
     tone = (CENTRE, move, TONE_BIN / SAMPLES * FS)
     timer = Timer()
-    # CI of commit c91687a ran the 4.2 us record at 109 to 126 s per us, about 51 minutes for these 24.5 us.
+    # CI of commit c91687a ran the 4.2 us record at 109 to 126 s per us, about 51 minutes for these 24.5 us, and
+    # 5e-16 costs about 1.15 times the time points of 1e-15.
     # The ss_hot deck stopped on a too small timestep at 1.38 us with chgtol 3e-15 once DAC3 and DAC4 ended in
-    # half-width cells, and runs through with 1e-15, at about 1.3 times the time points.
-    run(sim, "wakeup", macro_deck(code, tone, -6.0, RELEASES, stop, "wakeup"), minutes=70, chgtol="1e-15")
+    # half-width cells, and the ff_cold deck at 15.4 us with 1e-15 once vcm was filtered.
+    run(sim, "wakeup", macro_deck(code, tone, -6.0, RELEASES, stop, "wakeup"), minutes=75, chgtol="5e-16")
     seconds = timer.seconds()
     record = Record(sim, "wakeup")
     first_release, release = releases(record.time, record.pd, record.vdd)
