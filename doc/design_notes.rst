@@ -160,7 +160,16 @@ Supply rejection in a state the loop never holds
    with 30 mV on vdda at bin 254, 7.94 MHz, schematic) shows no spur: the bitstream's bin at the ripple reads
    -94.6 dBc against -61 to -89 dBc in the neighbouring band bins off the tone, and the SNDR reads 60.4 dB. A spur
    below the highest of them puts the running loop's rejection above about 43 dB, where the held state's 26 dB
-   would have put it near -44 dBc. That check is now ``make psrr-running`` (Bench sources returning current into vcm
+   would have put it near -44 dBc. That check is now ``make psrr-running`` (Closed loop's operating point at ss_cold after the vcm filter
+   With vcm filtered, the transient that gives the operating point of the loop filter closed through the
+   quantizer stopped on a too small timestep at ss_cold, so the resonator and ringdown benches gave no figure
+   there. Cause: the latch's femtofarad nodes under the default charge tolerance, as in the whole macro
+   (Simulation). Fix: that transient runs at chgtol 3e-15. At ss_cold the resonator bench then reads a lowest Q
+   of 40.52 (res2, mid code, at rest), against 41.87 before the filter, and the ringdown bench 0.341; at tt 58.08
+   and 0.360 (``signoff sim``, schematic, commit 784bfa8). The base replay now strays 11.6 to 12.0% from the
+   closed run at these two corners, against 2.3 to 3.5% before; the cause is not traced.
+
+Bench sources returning current into vcm
    The benches refer their input sources to vcm, so the common-mode current of the input resistors, with the
    virtual grounds 6 to 12 mV above vcm in operation at ss_cold, flows into vcm, which after the filter is a
    divider of about 8.5 kOhm. A driver senses vcm through a high-impedance input and returns that current to its
@@ -627,17 +636,18 @@ Function record after wake-up
    also keeps clear of the lowest reading seen (52.7 dB at ss_hot at the move).
 
    A copy of the bench with the move at 5.5 us stopped at tt at 15.09 us on a too small timestep at vdda (chgtol
-   1e-15), the failure of the entry on the timestep in the whole macro (Simulation). A copy of that deck with
-   chgtol 5e-16 ran past it to 16 us on 1.15 times the time points. The bench keeps 1e-15, on which its own
-   24.5 us decks ran through at all five corners; a stop fails the wakeup and function rows.
+   1e-15), the failure of the entry on the timestep in the whole macro (Simulation), and with the sources on vcm
+   after the vcm filter and the static tune gate the bench's own ff_cold deck stopped at 15.4 us. A copy of the
+   first deck with chgtol 5e-16 ran past its stop on 1.15 times the time points, so the bench runs at 5e-16. A
+   stop fails the wakeup and function rows.
 
-   The runs below are ``signoff sim`` of the wakeup bench at each corner's code on commit 7e3e9e6 (schematic), with
-   the static tune gate, the vcm filter and the input driver of the design review's R20. dout first moves at
-   0.954 us at every corner, 15 clocks after the last release, so the loop started from the count after the
-   toggle. A count left running from the first release would have started it about 0.28 us earlier, and the bench
-   refuses a first edge of dout less than 11 clocks after the last release. Timed from the last release, the
-   wake-up reads 0.07 to 0.10 us shorter than the single releases with the vcm filter (1.241 us at tt and 1.259 us
-   at ss_cold, ``signoff sim``), because the bias ran for about 100 ns before the toggle.
+   The runs below are ``signoff sim`` of the wakeup bench at each corner's code on commit 784bfa8 (schematic), with
+   the static tune gate, the vcm filter and chgtol 5e-16. dout first moves 15 clocks after the last release at
+   every corner but ss_hot, where it moves at 14, so the loop started from the count after the toggle. A count
+   left running from the first release would have started it about 0.28 us earlier, and the bench refuses a first
+   edge of dout less than 11 clocks after the last release. Timed from the last release, the wake-up reads 1.21 to
+   1.27 us, against 1.241 us at tt and 1.259 us at ss_cold for a single release with the vcm filter (``signoff
+   sim``), because the bias ran for about 100 ns before the toggle.
 
    .. list-table::
       :header-rows: 1
@@ -650,38 +660,38 @@ Function record after wake-up
         - Seconds per us here
       * - tt
         - 99
-        - 1.494
-        - 1.212
-        - 60.32
-        - 20.3
+        - 1.487
+        - 1.206
+        - 59.49
+        - 22.5
       * - ss_cold
         - 19
-        - 1.559
-        - 1.278
-        - 63.81
-        - 21.2
-      * - ss_hot
-        - 8
         - 1.544
         - 1.262
         - 63.02
-        - 19.0
+        - 23.6
+      * - ss_hot
+        - 8
+        - 1.547
+        - 1.266
+        - 60.37
+        - 22.8
       * - ff_cold
         - 217
-        - 1.547
-        - 1.266
-        - 62.11
-        - 20.3
+        - 1.544
+        - 1.262
+        - 59.40
+        - 22.4
       * - ff_hot
-        - 202
-        - 1.547
-        - 1.266
-        - 64.77
-        - 19.0
+        - 201
+        - 1.544
+        - 1.262
+        - 63.58
+        - 20.9
 
-   A corner took 8 minutes here with up to seven other ngspice runs on the machine. CI's stock ngspice ran the
-   4.2 us record of commit c91687a at 109 to 126 s per us, so the 24.5 us record needs about 45 to 52 minutes a
-   corner there. The run's limit is 70 minutes and the bench's 75.
+   A corner took 9 to 10 minutes here with up to seven other ngspice runs on the machine. CI's stock ngspice ran
+   the 4.2 us record of commit c91687a at 109 to 126 s per us at chgtol 1e-15, so the 24.5 us record at 5e-16
+   needs about 50 to 60 minutes a corner there. The run's limit is 75 minutes and the bench's 80.
 
 Loss angles
 -----------

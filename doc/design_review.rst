@@ -469,6 +469,6 @@ finding and what this tree does about it.
      - A copy of the 24.5 us wakeup deck stopped on a too small timestep at 15.09 us, and one stop fails both the
        wakeup and the function rows.
      - moderate
-     - Open. The bench keeps chgtol 1e-15, on which its decks run through at the five corners. chgtol 5e-16 ran
-       past that stop on 1.15 times the time points.
+     - Fixed in part. The ff_cold deck stopped at 15.4 us too once the sources were back on vcm, and the bench now
+       runs at chgtol 5e-16, which ran past both stops. A stop still fails both rows.
      - wakeup bench at every corner.
