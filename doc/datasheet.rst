@@ -87,26 +87,28 @@ written by ``python3 -m kimbp.plots``).
 .. image:: resonator_tt.png
 
 The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, plot written
-by the modulator bench in the CI run of commit c91687a). Its SNDR is 65.1 dB against the 56 dB of the
-specification, and the macro drew 14.9 mW from both supplies while converting (same run). Over six start phases of
-the tone the same deck reads 59.6 to 66.1 dB (design notes, SNDR budget). After a wake-up in which pd is asserted
-again for three clocks, 512 clocks with the tone on bin 129 of 512 (8.0625 MHz) read 59.2 to 67.2 dB over the
-five corners (schematic, wakeup bench through ``signoff sim``).
+by the modulator bench in the CI run of commit fb8c21d). Its SNDR is 60.8 dB against the 56 dB of the
+specification, and the macro drew 14.6 mW from both supplies while converting (same run). Before the vcm filter the
+same deck read 59.6 to 66.1 dB over six start phases of the tone (design notes, SNDR budget). After a wake-up in
+which pd is asserted again for three clocks, 512 clocks with the tone on bin 129 of 512 (8.0625 MHz) read 59.4 to
+63.6 dB over the five corners (same run). At 512 clocks the third harmonic of that bin falls outside the band, so
+that record does not see the op-amps' distortion, and the estimator reads the ideal loop within 3 dB in the median
+of 24 records, a single record up to 8 dB low.
 
 .. image:: spectrum_tt.png
 
-Each corner needs its own code: 8 at ss_hot, 19 at ss_cold, 99 at tt, 202 at ff_hot and 217 at ff_cold, each
-placing both resonators within 0.22% of 8 MHz (trim bench).
+Each corner needs its own code: 8 at ss_hot, 19 at ss_cold, 99 at tt, 201 at ff_hot and 217 at ff_cold, each
+placing both resonators within 0.22% of 8 MHz (trim bench, same run).
 
 Limitations
 -----------
 
 The op-amps' unity-gain frequency in their integrators is 257 MHz at the least (ss_hot, code 255), below the 500
 MHz aimed at, so the lead resistors carry much of the phase correction and Q varies with the corner and
-with f0 over the code: 41.9 to 233 at rest. The third harmonic of each op-amp at its -6 dBFS state amplitude lies
+with f0 over the code: 40.5 to 214 at rest (CI run of commit fb8c21d). The third harmonic of each op-amp at its -6 dBFS state amplitude lies
 58 to 79 dB below the tone (distortion bench, mid code), against the 76 dB aimed at. Q and the ring-down are judged at rest
-and around a replay of the running loop's own decisions, where Q reads 2 to 8% above rest at four corners and 36
-to 69% above at ss_hot (design notes). With the DACs' decisions alternating every clock, which switches them at twice f0, res2's ring grows at every corner (trim bench).
+and around a replay of the running loop's own decisions, where Q reads 1 to 11% above rest at four corners and 17
+to 38% above at ss_hot (same run). With the DACs' decisions alternating every clock, which switches them at twice f0, res2's ring grows at every corner (trim bench).
 Supply rejection is measured in the balanced rest state, where the supply reaches the differential output only
 through mismatch. The running loop has a path of its own: 30 mV on vdda in band raises the in-band noise of the
 nominal circuit by 2.3 to 4.6 dB, at least 42.0 dB below the ripple referred to the input at tt and 41.0 dB at

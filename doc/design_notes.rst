@@ -166,8 +166,9 @@ Supply rejection in a state the loop never holds
    there. Cause: the latch's femtofarad nodes under the default charge tolerance, as in the whole macro
    (Simulation). Fix: that transient runs at chgtol 3e-15. At ss_cold the resonator bench then reads a lowest Q
    of 40.52 (res2, mid code, at rest), against 41.87 before the filter, and the ringdown bench 0.341; at tt 58.08
-   and 0.360 (``signoff sim``, schematic, commit 784bfa8). The base replay now strays 11.6 to 12.0% from the
-   closed run at these two corners, against 2.3 to 3.5% before; the cause is not traced.
+   and 0.360 (``signoff sim``, schematic, commit 784bfa8, and the same in the CI run of commit fb8c21d). In that CI
+   run the base replay strays 0.7 to 2.7% from the closed run over the resonator bench's 1.5 us and 7.8 to 13.5%
+   over the ringdown bench's 4.4 us, against 7.0 to 21.6% in the CI run of commit f2109de.
 
 Bench sources returning current into vcm
    The benches refer their input sources to vcm, so the common-mode current of the input resistors, with the

@@ -321,8 +321,8 @@ simulator's cost. The table gives each finding in the project's terms, with what
        of its current in saturation. The virtual grounds then sit within 9 mV of vcm at ss_cold and tt, and within
        4 mV of each other at ff_hot. The resonator and ringdown benches judge Q and the decay ratio on the worse
        of rest and a replay of the loop's own decisions, recorded from the loop filter closed through the
-       quantizer. Around that trajectory Q reads 2 to 8% above rest at four corners and 36 to 69% above at
-       ss_hot. The swing bench gives f0 and Q against state amplitude.
+       quantizer. Around that trajectory Q reads 1 to 11% above rest at four corners and 17 to 38% above at
+       ss_hot (CI run of commit fb8c21d). The swing bench gives f0 and Q against state amplitude.
      - the resonator, ringdown, trim, psrr and stability benches; ``make swing``.
    * - R11
      - function_tt read 59.6 dB where the ideal loop reads 69.3 dB on the same record, because the third harmonic
@@ -338,8 +338,8 @@ simulator's cost. The table gives each finding in the project's terms, with what
      - Power-down current of 5.54 uA at ff_hot, 0.80 uA of each op-amp's 1.08 uA through the first-stage clamps.
      - serious
      - Fixed. A pdb-gated footer under the first-stage tail cuts the analog supply's share to 2.75 uA, and with the
-       tune bits gated (R13) the total at ff_hot and its code, 201, is 3.48 uA, of which the op-amps draw 1.82 uA
-       and the sequencer 0.66 uA (design notes, power-down current by block).
+       tune bits gated (R13) the total at ff_hot and its code, 201, is 3.49 uA (CI run of commit fb8c21d), of which
+       the op-amps draw 1.82 uA and the sequencer 0.66 uA (design notes, power-down current by block).
      - powerdown bench at ff_hot.
    * - R13
      - In power-down the tune pins carry current that idd_ua left out, because the bank switches hold their gates
@@ -380,8 +380,10 @@ simulator's cost. The table gives each finding in the project's terms, with what
    * - R17
      - CI took 101 to 119 minutes on 8 cores, and signoff queued the modulator record late.
      - serious
-     - Partly fixed. The locked rows now name the longest benches first, so the modulator starts first. The function
-       record in the wakeup transient and a leaner sequencer are open.
+     - Fixed. The locked rows name the longest benches first, so the modulator starts first. With the function
+       record in the wakeup transient, CI of commit fb8c21d took 48 minutes and 338 CPU-minutes, the five 24.5 us
+       wakeup runs 36 to 41 minutes each beside the modulator. The sequencer keeps its seven flip-flops (design
+       notes, sequencer verification and flow).
      - CI wall time and CPU total printed by ``.ci/run``.
    * - R18
      - chgtol 3e-15 costs 1.28 times the iterations, bypass does nothing for OSDI, and a changed model card gave
@@ -463,7 +465,7 @@ finding and what this tree does about it.
    * - R27
      - The README and datasheet quoted figures from before the vcm filter and the tune gate.
      - moderate
-     - Fixed by the CI run that the README names.
+     - Fixed. The README and datasheet take their figures from the CI run of commit fb8c21d.
      - README results.
    * - R28
      - A copy of the 24.5 us wakeup deck stopped on a too small timestep at 15.09 us, and one stop fails both the

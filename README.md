@@ -20,27 +20,37 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
 estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
-figures are the worst over the five corners of the CI run of commit c91687a (`.ci/run` on a clean clone, which runs
+figures are the worst over the five corners of the CI run of commit fb8c21d (`.ci/run` on a clean clone, which runs
 `signoff run signoff/kimbp.toml`).
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | tuning, f0 error at the corner's code | at most 1% | 0.22% | tt, code 99 | trim | met |
-| q, lower of the two resonators, mid and trimmed code, at rest and around the running trajectory | at least 40 | 41.9 | ss_cold, res2 at mid code, at rest (around the trajectory 46.3 to 364 at the corners' codes) | resonator | met |
-| no_oscillation, decay ratio over 3 us, at rest and around the running trajectory | at most 0.95 | 0.864 | ss_hot, code 8, around the trajectory (0.725 at rest) | ringdown | met |
-| psrr at 8 MHz, referred to the input, balanced rest state | at least 40 dB | 178.6 dB | tt (179 to 188 dB, the numerical residue of a symmetric netlist) | psrr | met; the state is not yet a bench-checked stand-in for the running loop, pending |
-| psrr_mismatch, 30 samples at tt | at least 40 dB | 47.3 dB | tt, sample 25 (47.3 to 75.5 dB), `signoff sim` after the vcm filter, not yet in CI | psrr | met |
-| wakeup, last release of pd to envelope within 10% | at most 2 us | 1.27 us | ff_hot (1.16 to 1.27 us over the five corners, `signoff sim` of the wakeup bench, not a CI run) | wakeup | met |
-| function, 512-clock SNDR after wake-up, bin 129 | at least 50 dB | 59.2 dB | ss_cold (59.2 to 67.2 dB over the five corners, same runs) | wakeup | met |
-| powerdown, supply current with the tune pins counted | at most 5 uA | 3.48 uA | ff_hot, code 201 (0.04 uA into the tune pins), `signoff sim` after the tune gating, not yet in CI | powerdown | met |
-| stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 76.6 deg | ss_cold | stability | met |
-| stability_cm, phase margin, same codes | at least 45 deg | 76.0 deg | ff_hot | stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | 65.1 dB | tt, code 99 (59.6 to 66.1 dB over six start phases of the tone, study runs in the design notes) | modulator | met |
-| power | at most 18 mW | 14.9 mW | tt, same run | modulator | met |
+| q, lower of the two resonators, mid and trimmed code, at rest and around the running trajectory | at least 40 | 40.5 | ss_cold, res2 at mid code, at rest (around the trajectory 46.9 to 279 at the corners' codes) | resonator | met |
+| no_oscillation, decay ratio over 3 us, at rest and around the running trajectory | at most 0.95 | 0.809 | ss_hot, code 8, around the trajectory (0.708 at rest) | ringdown | met |
+| psrr at 8 MHz, referred to the input, balanced rest state | at least 40 dB | 184.2 dB | ff_hot (184 to 204 dB, the numerical residue of a symmetric netlist) | psrr | met; the running loop has a path of its own, pending as `psrr_state` |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | 47.3 dB | tt, sample 25 (47.3 to 75.5 dB) | psrr | met |
+| wakeup, first release of pd to envelope within 10%, with pd asserted again for three clocks during the wake-up | at most 2 us | 1.55 us | ss_hot (1.49 to 1.55 us over the five corners; 1.21 to 1.27 us from the last release) | wakeup | met |
+| function, 512-clock SNDR after wake-up, bin 129 of 512 | at least 50 dB | 59.4 dB | ff_cold (59.4 to 63.6 dB over the five corners) | wakeup | met |
+| powerdown, supply current with the tune pins counted, at the corner's code | at most 5 uA | 3.49 uA | ff_hot, code 201 (2.80 uA from vdda, 0.69 uA from vddd, none into the tune pins) | powerdown | met |
+| stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 77.1 deg | ss_cold | stability | met |
+| stability_cm, phase margin, same codes | at least 45 deg | 75.9 deg | ff_hot | stability | met |
+| function_tt, 1024-sample SNDR | at least 56 dB | 60.8 dB | tt, code 99 | modulator | met |
+| power | at most 18 mW | 14.6 mW | tt, same run | modulator | met |
+| sequencer_bench, failed checks on the RTL and the netlist | 0 | 0 | Icarus, no corner | sequencer | met |
+| sequencer_reset, unknown outputs | 0 | 0 | Icarus, no corner | sequencer | met |
+| sequencer_routing, routing and DRC violations | 0 | 0 | stock OpenROAD flow, density rules counted apart (design notes) | sequencer_flow | met |
+| sequencer_slack_slow, sequencer_slack_fast, 5% derate | at least 0 ns | 0.293 ns, 0.124 ns | slow and fast Liberty, hold | sequencer_flow | met |
 | sndr, model_agreement | 62 dB, 1 dB | not measured | | | model not built, pending |
 | gm_startup, gm-tracking bias running after power-up and pd release (project row) | at least 25 mV | 50.4 mV | ss_cold | startup | met |
-| distortion_hd3, third harmonic at the -6 dBFS state amplitudes (project row) | at least 76 dB down | 58.2 dB | ss_hot, mid code (tt 69.1, ff_cold 78.9 dB) | distortion | missed, pending |
+| distortion_hd3, third harmonic at the -6 dBFS state amplitudes (project row) | at least 76 dB down | 58.0 dB | ss_hot, mid code (tt 69.1, ff_hot 60.9, ff_cold 79.1 dB) | distortion | missed, pending |
 | noise_floor, in-band noise referred to the input, estimate from .noise (project row) | at most -74 dBFS | -71.1 dBFS | ss_hot, code 8 (tt -72.6 dBFS) | noise | missed, pending |
+
+The planted logic fault (`tests/faults/clk_q_gate_only.patch`) is caught by the sequencer bench in the same run. At
+512 clocks the third harmonic of bin 129 falls outside the band, so the function row does not see the op-amps'
+distortion, which function_tt judges at tt and distortion_hd3 at every corner. The estimator reads the ideal loop
+within 3 dB of its long record in the median of 24 such records; a single record reads up to 8 dB low
+(`tests/test_estimator.py`).
 
 The loop synthesis (`make loop`) gives an ideal peak SQNR of 70.4 dB at -3 dBFS for the rounded DAC sizes, and with
 a finite resonator Q of 233, 65 and 41.9 it gives 70.7, 66.2 and 63.5 dB (`python3 -m kimbp.loop --quality`); those
@@ -56,7 +66,9 @@ virtual grounds by 30 to 80 mV and starved the bank switches at ss_cold. The res
 loop filter closed through the quantizer, replay its recorded decisions through the quantizer's output inverters
 and read the ring of a small kick around that trajectory. Supply rejection is measured in the balanced rest state, where the supply's ripple reaches the
 differential output only through mismatch, so the nominal circuit reads only numerical residue and the mismatch run
-carries the figure; `make psrr-running` checks the running loop outside CI (design notes). At four
+carries the figure; `make psrr-running` checks the running loop outside CI (design notes). vcm is a divider of
+about 8.5 kOhm with 10 pF, which filters the supply's ripple; the benches still return their sources' common-mode
+current into it (`input_driver` in `signoff/pending`). At four
 crossings of the operating ranges (`make crossed`) Q at mid code falls to 35.3 with wcs passives and res1 grows at
 mid code at ff, 85 C and 1.08 V, and on the ss_cold mismatch samples (`make robustness`) four of 30 read Q below 40
 (design notes). The items that are not built yet (model, drawn res1, the circuit and layout faults) are listed in
@@ -68,21 +80,19 @@ mid code at ff, 85 C and 1.08 V, and on the ss_cold mismatch samples (`make robu
 
 ## Simulation time
 
-The whole macro has 834 sg13_lv transistors, 306 of them in the sequencer's kit cells. Each PSP evaluation costs
-about 10.5 us and takes 90% of the run time. The macro transients run with KLU, trtol 15 and chgtol 3e-15 (1e-15
-for the wakeup bench) at reltol 1e-3 and a 1 ns maximum step. Over the first 35 decisions at tt they give the same
+The whole macro has 878 sg13_lv transistor instances, 306 of them in the sequencer's kit cells and 48 in the tune gates.
+Each PSP evaluation costs about 10.5 us and takes 90% of the run time. The macro transients run with KLU, trtol 15
+and chgtol 3e-15 (5e-16 for the wakeup bench) at reltol 1e-3 and a 1 ns maximum step. Over the first 35 decisions at tt they give the same
 decisions as a run of the same deck with 0.25 ns steps at reltol 1e-4 (a 1.6 us study window, which took 250 s with
 nothing else running). The charge tolerance carries the transients through the latch regenerations at which
 ngspice stopped them with the default one (see `doc/design_notes.rst`). The loop-filter benches take one transient
 operating point per bench and start every later run's Newton from its node voltages, so a trim run takes about 2 s.
 
-`.ci/run` prints each bench run's wall time and the CPU time of the whole run. On commit c91687a, with nothing else
-running, it took 46 minutes on 8 cores and 238 CPU-minutes. The modulator bench took 45.8 minutes at 83 s per
-simulated microsecond, the ringdown bench 17 to 18 minutes a corner, most of it in its replay around the running
-trajectory, and the wakeup bench 8 to 9 minutes a corner at 109 to 126 s per simulated microsecond, with the other
-benches beside it. The 100 s per microsecond and 75 minutes aimed at are met; the 200 CPU-minutes are not.
-The wakeup record has since grown from 4.2 to 24.5 us for the function row, which at those rates takes 45 to 51
-minutes a corner in CI, beside the modulator record.
+`.ci/run` prints each bench run's wall time and the CPU time of the whole run. On commit fb8c21d, with nothing else
+running, it took 48 minutes on 8 cores and 338 CPU-minutes. The five wakeup runs of 24.5 us took 36 to 41 minutes
+each at 88 to 100 s per simulated microsecond, beside the modulator bench, which took 35 minutes at 63 s per
+simulated microsecond; the ringdown bench took 12 to 14 minutes a corner, most of it in its replay around the
+running trajectory. The 100 s per microsecond and 75 minutes aimed at are met; the 200 CPU-minutes are not.
 
 ## Ports
 
