@@ -24,6 +24,17 @@ SOLVER = "klu trtol=15 chgtol={chgtol}"
 OUTPUTS = ("o1", "o2", "o3", "o4")
 
 
+def clock_source():
+    """The 32 MHz clock into clk through 50 Ohm, with 100 ps edges."""
+    high = PERIOD / 2 - 100e-12
+    return f"vclk clk_source 0 pulse(0 {{vddd}} 0 100p 100p {high:.4e} {PERIOD:.6e})\nrclk clk_source clk 50"
+
+
+# the macro, with dout loaded by a kit buffer on vddd
+MACRO = (f"xkimbp inp inn iref_pin clk pd {TUNE} dout ready vcm vdda vddd 0 kimbp\n"
+         "xnext dout_next dout vddd 0 sg13g2_buf_1")
+
+
 def pd_source(release):
     edges = np.atleast_1d(np.asarray(release, dtype=float))
     if edges.ndim != 1 or edges[0] <= 0 or np.any(np.diff(edges) <= 200e-12):
@@ -56,17 +67,14 @@ def macro_deck(code, tone, level_dbfs, release, stop, tag, phase_deg=0.0, ripple
     ripple, as (amplitude, frequency), puts a sine on vdda.
     """
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20) / 2
-    high = PERIOD / 2 - 100e-12
     saves = " ".join(f"xkimbp.xloop.{name}p xkimbp.xloop.{name}n" for name in OUTPUTS)
     differences = " ".join(f"(v(xkimbp.xloop.{name}p)-v(xkimbp.xloop.{name}n))" for name in OUTPUTS)
     return "\n".join([
-        supplies(digital=True, ripple=ripple), tune_sources(code),
-        f"vclk clk_source 0 pulse(0 {{vddd}} 0 100p 100p {high:.4e} {PERIOD:.6e})", "rclk clk_source clk 50",
+        supplies(digital=True, ripple=ripple), tune_sources(code), clock_source(),
         pd_source(release), "rpd pd_source pd 50",
         tone_source("inp", amplitude, tone, phase_deg), "rinp inp_source inp 50",
         tone_source("inn", -amplitude, tone, phase_deg), "rinn inn_source inn 50",
-        f"xkimbp inp inn iref_pin clk pd {TUNE} dout ready vcm vdda vddd 0 kimbp",
-        "xnext dout_next dout vddd 0 sg13g2_buf_1",
+        MACRO,
         ".control",
         # the macro starts powered down, where a short transient gives the operating point at once
         "optran 0 0 0 10n 0.2u 0",

@@ -1,10 +1,10 @@
-from kimbp.bench import TUNE, SimulationError, Simulator, reference_current, supplies, tune_sources
+from kimbp.bench import SimulationError, Simulator, reference_current, supplies, tune_sources
 from kimbp.loop_benches import trimmed_code
+from kimbp.macro_benches import MACRO, clock_source
 
 # Supplies, reference current and tune pins are averaged over the second microsecond, after the power-down
 # operating point and the clock's first edges.
 WINDOW = (1e-6, 2e-6)
-PERIOD = 1 / 32e6
 CURRENTS = {"vdda": "vsupply", "vddd": "vdigital"}
 
 
@@ -12,17 +12,14 @@ def powerdown_deck(code):
     """The macro with pd held high through 50 Ohm, the clock running into clk, quiet inputs on vcm and the tune
     pins at code. The supply currents and the sum of the tune pins' currents are printed in uA, each as drawn from
     its source."""
-    high = PERIOD / 2 - 100e-12
     tune = " + ".join(f"i(vtune{bit})" for bit in range(7, -1, -1))
     start, stop = WINDOW
     return "\n".join([
-        supplies(digital=True), tune_sources(code),
-        f"vclk clk_source 0 pulse(0 {{vddd}} 0 100p 100p {high:.4e} {PERIOD:.6e})", "rclk clk_source clk 50",
+        supplies(digital=True), tune_sources(code), clock_source(),
         "vpd pd_source 0 {vddd}", "rpd pd_source pd 50",
         "vinp inp_source vcm 0", "rinp inp_source inp 50",
         "vinn inn_source vcm 0", "rinn inn_source inn 50",
-        f"xkimbp inp inn iref_pin clk pd {TUNE} dout ready vcm vdda vddd 0 kimbp",
-        "xnext dout_next dout vddd 0 sg13g2_buf_1",
+        MACRO,
         ".control",
         # the macro is powered down, where a short transient gives the operating point at once
         "optran 0 0 0 10n 0.2u 0",
