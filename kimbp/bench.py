@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/loop_values.spice", "spice/integrator.spice", "spice/resonator.spice", "spice/loop_filter.spice",
-          "spice/quantizer.spice", "build/sequencer/sequencer.spice", "spice/kimbp.spice"]
+          "spice/quantizer.spice", "spice/tuning.spice", "build/sequencer/sequencer.spice", "spice/kimbp.spice"]
 TUNE = " ".join(f"tune{bit}" for bit in range(7, -1, -1))
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|too (few|many) parameters|could not find", re.I | re.M)

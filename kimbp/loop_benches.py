@@ -10,6 +10,7 @@ from kimbp.bench import TUNE, SimulationError, bias_block, supplies, tune_source
 from kimbp.envelope import decay_ratio
 from kimbp.response import difference, fit_resonance, fit_ring, gain_at, kicked_ring
 
+GATES = " ".join(f"gate{bit}" for bit in range(7, -1, -1))
 MID_CODE = 0x80
 PERIOD = 1 / 32e6
 FIT_SPAN = 0.05
@@ -51,7 +52,7 @@ def source(name, value):
 
 
 def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, decisions=None, drivers=False,
-                closed=False):
+                closed=False, gated=False):
     """The loop filter on its own: input from a differential source on vcm through 50 Ohm, the quantizer's
     preamp as the load on the summing node, bias and pdnet from bench levels. With no decisions given, d and db
     both sit at 0.7 vdd, where both switches of every DAC carry half of its current in saturation: each virtual
@@ -65,7 +66,10 @@ def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, d
     and carry its sense inverters and the dout buffer as their loads.
 
     Closed, the quantizer decides and drives d and db, clocked from 32 MHz through the sequencer's output gate
-    with its samples at 0.5, 1.5, ... clocks, as in the loop model."""
+    with its samples at 0.5, 1.5, ... clocks, as in the loop model.
+
+    Gated, the tune pins reach the banks through the top level's tuning cell, as in kimbp, so that the bank
+    switches' gates take their level from its supply."""
     decisions = decisions or {"d": BALANCED, "db": BALANCED}
     load = ["xload sump sumn prep pren nbias pd_analog vdda 0 preamp"]
     if closed:
@@ -89,7 +93,8 @@ def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, d
         f"{source('inp', inputs[0])} inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
         f"{source('inn', inputs[1])} inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
         *driving,
-        f"xloop inp inn sump sumn d db {TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
+        *([f"xtuning {TUNE} {GATES} pd_analog vdda 0 tuning"] if gated else []),
+        f"xloop inp inn sump sumn d db {GATES if gated else TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
         *load,
     ])
 
@@ -207,8 +212,9 @@ def trimmed_code(sim):
 
 def supply_gain(sim, code):
     """Gain from vdda to res1's differential output, and from the input to it, at 8 MHz, at rest as in the trim
-    bench. Held at one decision, the DACs drive res2 to its rails and detune res1 (design review, R3)."""
-    body = loop_filter(code, inputs=("dc 0 ac 0", "dc 0 ac 0"), ac_supply=1.0)
+    bench but with the tune pins through the tuning cell, whose supply is the bank switches' gate level. Held at
+    one decision, the DACs drive res2 to its rails and detune res1 (design review, R3)."""
+    body = loop_filter(code, inputs=("dc 0 ac 0", "dc 0 ac 0"), ac_supply=1.0, gated=True)
     run_from_rest(sim, "psrr", body + "\n" + nodesets(sim, code) + f"""
 .control
 {OPERATING_POINT}

@@ -10,15 +10,9 @@ xloop inp inn sump sumn d db gate7 gate6 gate5 gate4 gate3 gate2 gate1 gate0 res
 + vdda vss loop_filter
 xquantizer sump sumn clk_q d db qreset nbias pd_analog vdda vss quantizer
 
-* tune bits gated with pd
-xgate7 tune7 pd_analog gate7 vdda vss tune_gate
-xgate6 tune6 pd_analog gate6 vdda vss tune_gate
-xgate5 tune5 pd_analog gate5 vdda vss tune_gate
-xgate4 tune4 pd_analog gate4 vdda vss tune_gate
-xgate3 tune3 pd_analog gate3 vdda vss tune_gate
-xgate2 tune2 pd_analog gate2 vdda vss tune_gate
-xgate1 tune1 pd_analog gate1 vdda vss tune_gate
-xgate0 tune0 pd_analog gate0 vdda vss tune_gate
+* bank switch gates
+xtuning tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 gate7 gate6 gate5 gate4 gate3 gate2 gate1 gate0 pd_analog
++ vdda vss tuning
 
 * supply decoupling, which holds each supply node against the current steps at the clock edges
 xdecap_analog vdda vss cap_cmim w=26u l=26u m=100
