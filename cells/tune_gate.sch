@@ -8,8 +8,9 @@ E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=tune}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=pd}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=gate}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdda}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=rail}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdda}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=tune}
@@ -22,16 +23,17 @@ C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=tune}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 1 {name=l9 lab=vdda}
+C {lab_pin.sym} 420 -430 0 1 {name=l9 lab=rail}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 420 -370 0 1 {name=l11 lab=stack}
-C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=vdda}
+C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=rail}
 T {two in series, 30 ns into bit 7's eight banks at ss_cold} 490 -420 0 0 0.2 0.2 {}
+T {The pull-up and its well sit on the filtered rail, not on vdda, because supply ripple on the bank switches' gates couples into the integrating capacitors.} 490 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 1 {name=l13 lab=stack}
 C {lab_pin.sym} 380 -250 0 0 {name=l14 lab=tune_inverted}
 C {lab_pin.sym} 420 -220 0 1 {name=l15 lab=gate}
-C {lab_pin.sym} 420 -250 0 1 {name=l16 lab=vdda}
+C {lab_pin.sym} 420 -250 0 1 {name=l16 lab=rail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l17 lab=gate}
 C {lab_pin.sym} 380 -100 0 0 {name=l18 lab=pd}

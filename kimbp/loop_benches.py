@@ -93,9 +93,9 @@ def loop_filter(code, inputs=("dc 0 ac 0.25", "dc 0 ac -0.25"), ac_supply=0.0, d
         f"{source('inp', inputs[0])} inp_source vcm {inputs[0]}", "rinp inp_source inp 50",
         f"{source('inn', inputs[1])} inn_source vcm {inputs[1]}", "rinn inn_source inn 50",
         *driving,
-        *([f"xtuning {TUNE} {GATES} pd_analog vdda 0 tuning"] if gated else []),
         f"xloop inp inn sump sumn d db {GATES if gated else TUNE} reset vcm nbias pbias pd_analog vdda 0 loop_filter",
         *load,
+        *([f"xtuning {TUNE} {GATES} pd_analog reset vdda 0 tuning"] if gated else []),
     ])
 
 

@@ -12,7 +12,7 @@ xquantizer sump sumn clk_q d db qreset nbias pd_analog vdda vss quantizer
 
 * bank switch gates
 xtuning tune7 tune6 tune5 tune4 tune3 tune2 tune1 tune0 gate7 gate6 gate5 gate4 gate3 gate2 gate1 gate0 pd_analog
-+ vdda vss tuning
++ reset vdda vss tuning
 
 * supply decoupling, which holds each supply node against the current steps at the clock edges
 xdecap_analog vdda vss cap_cmim w=26u l=26u m=100
