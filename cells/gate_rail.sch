@@ -12,7 +12,7 @@ C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=rail}
-T {about 68 kohm, small enough that leakage drops under 5 mv at ff_hot} 90 -320 0 0 0.2 0.2 {}
+T {about 68 kohm, small enough that leakage drops under 10 mv at ff_hot} 90 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=20 spiceprefix=X}
 C {lab_pin.sym} 0 -130 0 1 {name=l3 lab=rail}
 C {lab_pin.sym} 0 -70 0 1 {name=l4 lab=vss}

@@ -210,14 +210,32 @@ def trimmed_code(sim):
     return trim.search(lambda code: tuple(f0 for f0, _ in resonator_responses(sim, code, f"trim_{code}")[2]))
 
 
+# leakage drops the gate rail about 5 mV at ff_hot
+RAIL_DROP = 20e-3
+
+
+def rail_settled(values):
+    """Refuses an operating point whose gate rail sits more than RAIL_DROP below vdda. Only the rail's resistor
+    charges it while reset is low, so a transient operating point, where Newton failed, leaves it hundreds of
+    millivolts short and the bank switches nearly off."""
+    if "rail_drop" not in values:
+        raise SimulationError("the gate rail's level was not printed")
+    if abs(values["rail_drop"]) > RAIL_DROP:
+        raise SimulationError(f"the gate rail sits {values['rail_drop'] * 1e3:.1f} mV below vdda at the operating point")
+
+
 def supply_gain(sim, code):
     """Gain from vdda to res1's differential output, and from the input to it, at 8 MHz, at rest as in the trim
     bench but with the tune pins through the tuning cell, whose supply is the bank switches' gate level. Held at
     one decision, the DACs drive res2 to its rails and detune res1 (design review, R3)."""
     body = loop_filter(code, inputs=("dc 0 ac 0", "dc 0 ac 0"), ac_supply=1.0, gated=True)
-    run_from_rest(sim, "psrr", body + "\n" + nodesets(sim, code) + f"""
+    values = run_from_rest(sim, "psrr", body + "\n" + nodesets(sim, code) + f"""
+.nodeset v(xtuning.rail)={sim.vdd}
 .control
 {OPERATING_POINT}
+op
+let rail_drop = v(vdda) - v(xtuning.rail)
+echo "rail_drop = $&rail_drop"
 ac lin 41 7.9meg 8.1meg
 let supply = {DIFFERENCE['o2']}
 wrdata supply.dat real(supply) imag(supply)
@@ -229,6 +247,7 @@ let signal = {DIFFERENCE['o2']}/(v(inp)-v(inn))
 wrdata signal.dat real(signal) imag(signal)
 .endc
 """)
+    rail_settled(values)
     gains = []
     for name in ("supply.dat", "signal.dat"):
         data = sim.table(name, 2)

@@ -4,6 +4,7 @@ import pytest
 from kimbp.bench import SimulationError
 from kimbp.benches.powerdown import currents
 from kimbp.benches.psrr_running import figures, rejection_db
+from kimbp.loop_benches import rail_settled
 from kimbp.spectrum import MeasurementError, band_excess, supply_spur
 
 COUNT = 1024
@@ -101,3 +102,13 @@ def test_running_check_reads_spur_and_band_of_a_record_pair():
     assert values["band_excess_dbc"] == pytest.approx(-60 + 10 * np.log10(1.25), abs=0.2)
     assert values["psrr_band_db"] == pytest.approx(41.56 - 10 * np.log10(1.25), abs=0.2)
     assert values["sndr_quiet_db"] > values["sndr_ripple_db"]
+
+
+def test_rail_at_its_leakage_level_is_taken():
+    rail_settled({"rail_drop": 5e-3})
+
+
+@pytest.mark.parametrize("values", [{"rail_drop": 0.318}, {"rail_drop": -0.05}, {}, {"rail": 1e-3}])
+def test_short_or_missing_rail_fails(values):
+    with pytest.raises(SimulationError):
+        rail_settled(values)
