@@ -27,7 +27,7 @@ C {lab_pin.sym} 420 -430 0 1 {name=l9 lab=rail}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 420 -370 0 1 {name=l11 lab=stack}
 C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=rail}
-T {two in series, 30 ns into bit 7's eight banks at ss_cold} 490 -420 0 0 0.2 0.2 {}
+T {two in series, bit 7's eight banks at 99% within 70 ns of bias_en at ss_cold} 490 -420 0 0 0.2 0.2 {}
 T {The pull-up and its well sit on the filtered rail, not on vdda, because supply ripple on the bank switches' gates couples into the integrating capacitors.} 490 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 1 {name=l13 lab=stack}

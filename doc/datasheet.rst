@@ -19,6 +19,11 @@ These are set by a self-biased cell whose gm follows the kit's rppd, so that the
 resistors over process and temperature; its start-up from power-up and from pd release is shown at every corner
 (startup bench).
 
+Each tune pin reaches its bank switches through a static gate, which holds every switch off in power-down. The
+gates' pull-ups sit on a rail fed from vdda through about 68 kOhm with 20 pF, so that supply ripple at 8 MHz
+reaches the switches' gate capacitance about 30 dB down. A PMOS shorts that resistor while the integrators are held
+in reset, so the switches' gates charge within the settling clocks before the loop starts.
+
 Element values
 --------------
 
@@ -73,8 +78,10 @@ Operating conditions
        into power-down or go to high impedance
    * - vcm
      - vdda/2 from a divider of about 8.5 kOhm with 10 pF (about 85 ns); no DC load
+   * - pd
+     - high while the supplies ramp
    * - tune7 to tune0
-     - static, at most vdda, low while vdda is down
+     - static, at most vdda, low while vdda is down, changed only while pd is high
 
 Characterisation
 ----------------
@@ -87,11 +94,11 @@ written by ``python3 -m kimbp.plots``).
 .. image:: resonator_tt.png
 
 The transistor bitstream at tt with a -6 dBFS tone on bin 257 of 1024 (8.03 MHz) is below (schematic, plot written
-by the modulator bench in the CI run of commit fb8c21d). Its SNDR is 60.8 dB against the 56 dB of the
+by the modulator bench through ``signoff sim`` on commit 04c3029). Its SNDR is 63.1 dB against the 56 dB of the
 specification, and the macro drew 14.6 mW from both supplies while converting (same run). Before the vcm filter the
 same deck read 59.6 to 66.1 dB over six start phases of the tone (design notes, SNDR budget). After a wake-up in
-which pd is asserted again for three clocks, 512 clocks with the tone on bin 129 of 512 (8.0625 MHz) read 59.4 to
-63.6 dB over the five corners (same run). At 512 clocks the third harmonic of that bin falls outside the band, so
+which pd is asserted again for three clocks, 512 clocks with the tone on bin 129 of 512 (8.0625 MHz) read 61.2 to
+63.0 dB over the five corners (wakeup bench through ``signoff sim`` on the same commit). At 512 clocks the third harmonic of that bin falls outside the band, so
 that record does not see the op-amps' distortion, and the estimator reads the ideal loop within 3 dB in the median
 of 24 records, a single record up to 8 dB low.
 
@@ -111,9 +118,10 @@ and around a replay of the running loop's own decisions, where Q reads 1 to 11% 
 to 38% above at ss_hot (same run). With the DACs' decisions alternating every clock, which switches them at twice f0, res2's ring grows at every corner (trim bench).
 Supply rejection is measured in the balanced rest state, where the supply reaches the differential output only
 through mismatch. The running loop has a path of its own: 30 mV on vdda in band raises the in-band noise of the
-nominal circuit by 2.3 to 4.6 dB, at least 42.0 dB below the ripple referred to the input at tt and 41.0 dB at
-ff_hot (``make psrr-running``, outside CI, design notes). At ff_hot, where the mismatch row is not judged, the 30
-samples read 37.2 to 58.1 dB in the rest state (psrr bench through ``signoff sim``, schematic). At crossings of the operating ranges outside the five corners, Q at mid
+nominal circuit at tt by 5.5 dB, at least 40.0 dB below the ripple referred to the input, and adds none at ff_hot
+(``make psrr-running`` on commit 04c3029, outside CI, design notes). At ff_hot, where the mismatch row is not
+judged, the 30 samples read 36.8 to 61.0 dB in the rest state, 8 of them below 40 dB (psrr bench through ``signoff
+sim`` on commit 90f119e, schematic). At crossings of the operating ranges outside the five corners, Q at mid
 code falls to 35 with wcs passives and res1 grows at mid code at ff, 85 C and 1.08 V (design notes). DAC3 and
 DAC4 each end in a half unit, a cell at half width, whose tail carries 2.45 uA at tt where half of a full cell's is
 2.59 uA. The preamp's tail has less than 50 mV of headroom at the slow corners. The thermal noise figure is an

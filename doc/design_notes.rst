@@ -359,11 +359,13 @@ Tune pins in power-down
    gate current of the wide switches flowed from the pins. A first fix, a transmission gate and a pull-down per bit
    at the top level, cut that to 0.04 uA but joined each pin to vdda through the pass PMOS's junctions, so that a
    pin driven while vdda is down would power vdda, and it switched bit 7's 8 banks onto the pin at every wake-up.
-   Fix: a static gate on vdda per bit (``tune_gate``, an inverter and a two-input NOR with pd_analog, 6
-   transistors), which pulls every switch gate to vss in power-down and leaves each pin two small gates. At ff_hot
-   and the corner's code the tune pins carry no measurable current and vdda 2.80 uA (powerdown bench, ``signoff
-   sim``, schematic), and bit 7's gate rises within 30 ns of pd_analog's fall into the eight banks at ss_cold
-   (18 ns at ff_hot; a study deck of the cell with its load), against 250 ns from bias_en to loop_en.
+   Fix: a static gate per bit (``tune_gate``, an inverter and a two-input NOR with pd_analog, 6 transistors,
+   whose pull-up now sits on the gate rail of the entry on supply ripple on the bank switches' gates), which pulls
+   every switch gate to vss in power-down and leaves each pin two small gates. At ff_hot
+   and the corner's code the tune pins carry no measurable current and vdda 2.81 uA (powerdown bench, ``signoff
+   sim`` on commit 04c3029, schematic). Bit 7's gate, which drives eight banks, reaches 99% of the rail 68 ns after
+   bias_en at ss_cold and code 255 (a study deck of the tuning cell with the banks as its load), against 250 ns from
+   bias_en to loop_en.
 
 Power-down current by block
    The powerdown bench runs the trim search first and holds the tune pins at the corner's own code. At ff_hot,
@@ -436,6 +438,32 @@ Supply ripple on vcm
    every block but one on a clean supply, the op-amps alone read 40.2 to 41.9 dB, the bias cell with the DACs
    40 to 43 dB, of which vcm is nearly all, and the gm-tracking bias 45.7 to 50.9 dB. The op-amps' own rejection
    of common-mode supply ripple is the next step toward 50 dB.
+
+Supply ripple on the bank switches' gates
+   The loop-filter benches drove the tune inputs from ground-referenced sources through 1 kOhm, while the top
+   level drives the banks through the tune gates. With the psrr bench driving them through the tuning cell, as
+   kimbp does, the 30 samples at tt read 34.7 dB at the worst (sample 4, 7 samples below 40 dB), 30.6 dB at ff_hot
+   and 31.3 dB at ff_cold, where the same samples with the quiet sources read 47.3, 37.2 and 46.3 dB (psrr bench
+   and study copies of it, ``signoff sim --samples 30``, schematic). Cause: every bank switch that is on took its
+   gate from vdda through its tune gate, so the ripple coupled through the switches' gate capacitance into the
+   nodes of the integrating capacitors on both sides of each resonator, and mismatch between the p and n banks made
+   it differential. Fix: the pull-up stacks of the eight tune gates and their well sit on a rail (``gate_rail``)
+   fed from vdda through about 68 kOhm of rppd, with 20 pF of cmim. At 8 MHz the rail carries the vdda ripple 29.5
+   dB down at tt, 28.8 dB at ff_hot and 32.2 dB at ss_cold, and leakage holds it 0.25 mV below vdda at tt and 4.9 mV
+   at ff_hot (AC and operating point of the psrr deck at code 99 and 201). A PMOS bypass shorts the resistor while
+   reset is high, so that the gates charge from vdda within the settling clocks before loop_en instead of sharing
+   the capacitor's charge. The pull to vss in power-down is unchanged.
+
+   With the rail the 30 samples read 48.1 dB at tt (sample 25), 36.8 dB at ff_hot and 47.4 dB at ff_cold, the
+   figures of the quiet sources within 1.3 dB, so the gates no longer set the worst sample. ff_hot stays below
+   40 dB through the paths of the entry above. In a copy of the bench with the tuning cell ahead of the loop filter,
+   which draws other samples, a resistor of a third of the length left the rail 24.7 dB down at tt and read the
+   same worst sample as the longer one, 46.85 dB. The longer one was kept for its 4.8 dB more filtering. The bench
+   refuses an operating point whose rail sits more than 20 mV below vdda, because only the resistor charges the
+   rail while reset is low, so the transient that stands in where Newton fails would leave it short. The powerdown
+   bench reads 3.50 uA at ff_hot. The bypass covers neither a supply ramp with pd low nor a code change while the
+   loop runs, where the rail can lie up to 0.4 V short for microseconds (a study deck at ss_cold), so the
+   datasheet asks for pd high during both.
 
 ready merged into loop_en
    Yosys merged the ready and loop_en registers, and a port-to-port assignment has no SPICE form. Fix: ready is
@@ -561,8 +589,9 @@ Supply rejection of the running loop
    over the band's bins beside the tone in the same way. Each is referred to the input through the tone; the band
    figure takes all the added power as supply-borne, so its rejection is a lower bound. Each pair of records takes
    about 22 minutes here, about 110 minutes at CI's speed. The figures are from ``signoff sim`` of the bench on the
-   nominal circuit (schematic), except those of the 20 pF copy, a study with the same deck; the band figures of
-   the first three rows were computed afterwards from the bitstreams that those runs wrote.
+   nominal circuit (schematic), the gate rail's on commit 04c3029, except those of the 20 pF copy, a study with the
+   same deck. The band figures of the other three rows were computed afterwards from the bitstreams that their runs
+   wrote.
 
    .. list-table::
       :header-rows: 1
@@ -572,12 +601,22 @@ Supply rejection of the running loop
         - Spur and its rejection
         - Band excess and its rejection
         - SNDR, with and without ripple
-      * - tt, code 99
+      * - tt, code 99, gate rail
+        - -64.3 and -74.2 dBc
+        - -64.7 dBc, 46.3 dB
+        - -58.4 dBc, 40.0 dB
+        - 57.6 and 63.1 dB
+      * - ff_hot, code 201, gate rail
+        - -71.9 and -74.5 dBc
+        - -75.3 dBc, 56.9 dB
+        - none added
+        - 66.9 and 66.4 dB
+      * - tt, code 99, tune gates on vdda
         - -64.3 and -81.5 dBc
         - -64.4 dBc, 46.0 dB
         - -60.4 dBc, 42.0 dB
         - 57.6 and 60.9 dB
-      * - ff_hot, code 201
+      * - ff_hot, code 201, tune gates on vdda
         - -71.1 and -86.1 dBc
         - -71.3 dBc, 52.8 dB
         - -59.4 dBc, 41.0 dB
@@ -597,8 +636,10 @@ Supply rejection of the running loop
    bin: with ripple, bin 255 lies within 1 dB of its neighbours at tt. The single-bin figure follows that noise
    from one record to the next, so it reads 46.0 to 57.2 dB at tt, while the band figure reads the same -60.4 dBc
    before and after the vcm filter. The running loop's response to supply ripple is thus a path of its own, which
-   the balanced rest state, where the nominal circuit reads only numerical residue, does not show. How the ripple
-   reaches the decisions is not separated yet, and the check has not run on the mismatch samples.
+   the balanced rest state, where the nominal circuit reads only numerical residue, does not show. With the gate
+   rail the ripple adds no band power at ff_hot, and the tt pair reads 40.0 dB in band, its quiet record 2.2 dB
+   higher than before within the spread of one record. How the ripple reaches the decisions is not separated yet,
+   and the check has not run on the mismatch samples.
 
 SNDR at tt after the vcm filter
    The quiet record of the running-loop check at tt is the modulator bench's deck, and it read 60.9 dB and 14.61 mW

@@ -345,20 +345,19 @@ simulator's cost. The table gives each finding in the project's terms, with what
      - In power-down the tune pins carry current that idd_ua left out, because the bank switches hold their gates
        at vdda over a loop filter at vss.
      - serious
-     - Fixed. A static gate on vdda per bit (``tune_gate``) pulls every bank switch gate to vss in power-down, and
+     - Fixed. A static gate per bit (``tune_gate``) pulls every bank switch gate to vss in power-down, and
        the tune pins see only two small gates. The powerdown bench runs at the corner's trimmed code and prints
        ``idd_vdda_ua``, ``idd_vddd_ua`` and ``idd_tune_ua`` beside their sum, ``idd_ua``.
      - powerdown bench at ff_hot.
    * - R14
      - The nominal psrr row reads numerical residue, and 3 of the 30 samples read below 40 dB.
      - serious
-     - Partly fixed. Ripple on vcm was the main path at tt, and a longer divider with 10 pF filters it: the 30
-       samples at tt read 47.3 to 75.5 dB. The DACs' PMOS half-sources already take their gate from a diode to
-       vdda, and tying it to vdda in study copies changed nothing. The nominal row still reads numerical residue.
-       At ff_hot the samples read 37.2 to 58.1 dB, where the op-amps' own path is as large as vcm's. In the
-       running loop, checked by ``make psrr-running`` outside CI, 30 mV on vdda raises the in-band noise of the
-       nominal circuit by 2.3 to 4.6 dB, 42.0 dB at tt and 41.0 dB at ff_hot referred to the input, the same at
-       tt before and after the vcm filter; the rest state does not show that path (design notes).
+     - Partly fixed. Ripple on vcm was the main path at tt, and a longer divider with 10 pF filters it. With the
+       bank switches' gates on the filtered gate rail as well, the 30 samples at tt pass (README). The DACs' PMOS
+       half-sources already take their gate from a diode to vdda, and tying it to vdda in study copies changed
+       nothing. The nominal row still reads numerical residue. At ff_hot 8 of the 30 samples read below 40 dB,
+       where the op-amps' own path is as large as vcm's. The running loop, checked by ``make psrr-running``
+       outside CI, has a path that the rest state does not show (design notes).
      - psrr bench at every corner and 30 samples; ``make psrr-running``.
    * - R15
      - Q moves with the bias, yet the reference current is an ideal 20 uA everywhere and no bench runs Q or decay
@@ -449,13 +448,13 @@ finding and what this tree does about it.
      - The first tune gate, a transmission gate, joined each tune pin to vdda through junctions, so that a pin
        driven while vdda is down would power vdda, and switched bit 7's banks onto the pin at every wake-up.
      - moderate
-     - Fixed. A static gate on vdda per bit (``tune_gate``) leaves each pin two small gates.
+     - Fixed. A static gate per bit (``tune_gate``) leaves each pin two small gates.
      - powerdown bench; wakeup bench.
    * - R25
      - The tune gate's settling was shown at one corner and its margin to loop_en was misstated.
      - minor
-     - Fixed in part. A study deck of the cell driving bit 7's eight banks gives 30 ns at ss_cold and 18 ns at
-       ff_hot from pd_analog's fall, against 250 ns from bias_en to loop_en. No bench prints it.
+     - Fixed in part. A study deck of the tuning cell driving bit 7's eight banks gives its settling at ss_cold
+       against the 250 ns from bias_en to loop_en (design notes). No bench prints it.
      - design notes, tune pins in power-down.
    * - R26
      - The tune gate was written as transistors in a SPICE level, where leaf cells are xschem schematics.
@@ -474,3 +473,9 @@ finding and what this tree does about it.
      - Fixed in part. The ff_cold deck stopped at 15.4 us too once the sources were back on vcm, and the bench now
        runs at chgtol 5e-16, which ran past both stops. A stop still fails both rows.
      - wakeup bench at every corner.
+   * - R29
+     - With reset low only its resistor charges the gate rail, so a supply ramp with pd low or a code change while
+       running leaves it 0.4 V short.
+     - moderate
+     - Stated. The datasheet asks for pd high then.
+     - datasheet.

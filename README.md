@@ -19,23 +19,25 @@ Every transistor is sg13_lv, and the macro runs from 1.08 to 1.32 V over -20 to 
 ## Results
 
 Every figure below is from the schematic (the SPICE netlists of the xschem cells and the levels above them, with
-estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Unless stated,
-figures are the worst over the five corners of the CI run of commit fb8c21d (`.ci/run` on a clean clone, which runs
-`signoff run signoff/kimbp.toml`).
+estimated wire loads); nothing is drawn or extracted yet, and the real-number model is not built. Each figure is
+the worst over the five corners. The psrr, wakeup, powerdown and modulator benches, whose decks hold the tuning
+cell, give the figures of `signoff sim` on commit 04c3029 (the psrr bench on 90f119e, which changed only that
+bench and a comment). The other rows are from the CI run of commit fb8c21d (`.ci/run` on a clean clone, which runs `signoff run
+signoff/kimbp.toml`), whose benches and circuits these commits leave as they were.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | tuning, f0 error at the corner's code | at most 1% | 0.22% | tt, code 99 | trim | met |
 | q, lower of the two resonators, mid and trimmed code, at rest and around the running trajectory | at least 40 | 40.5 | ss_cold, res2 at mid code, at rest (around the trajectory 46.9 to 279 at the corners' codes) | resonator | met |
 | no_oscillation, decay ratio over 3 us, at rest and around the running trajectory | at most 0.95 | 0.809 | ss_hot, code 8, around the trajectory (0.708 at rest) | ringdown | met |
-| psrr at 8 MHz, referred to the input, balanced rest state | at least 40 dB | 184.2 dB | ff_hot (184 to 204 dB, the numerical residue of a symmetric netlist) | psrr | met; the running loop has a path of its own, pending as `psrr_state` |
-| psrr_mismatch, 30 samples at tt | at least 40 dB | 47.3 dB | tt, sample 25 (47.3 to 75.5 dB) | psrr | met |
+| psrr at 8 MHz, referred to the input, balanced rest state, banks driven through the tuning cell | at least 40 dB | 185.0 dB | tt (185 to 194 dB, the numerical residue of a symmetric netlist) | psrr | met; the running loop has a path of its own, pending as `psrr_state` |
+| psrr_mismatch, 30 samples at tt | at least 40 dB | 48.1 dB | tt, sample 25 (48.1 to 71.9 dB) | psrr | met |
 | wakeup, first release of pd to envelope within 10%, with pd asserted again for three clocks during the wake-up | at most 2 us | 1.55 us | ss_hot (1.49 to 1.55 us over the five corners; 1.21 to 1.27 us from the last release) | wakeup | met |
-| function, 512-clock SNDR after wake-up, bin 129 of 512 | at least 50 dB | 59.4 dB | ff_cold (59.4 to 63.6 dB over the five corners) | wakeup | met |
-| powerdown, supply current with the tune pins counted, at the corner's code | at most 5 uA | 3.49 uA | ff_hot, code 201 (2.80 uA from vdda, 0.69 uA from vddd, none into the tune pins) | powerdown | met |
+| function, 512-clock SNDR after wake-up, bin 129 of 512 | at least 50 dB | 61.2 dB | ff_cold (61.2 to 63.0 dB over the five corners) | wakeup | met |
+| powerdown, supply current with the tune pins counted, at the corner's code | at most 5 uA | 3.50 uA | ff_hot, code 201 (2.81 uA from vdda, 0.69 uA from vddd, none into the tune pins) | powerdown | met |
 | stability_dm, phase margin, codes 0, 128, 255 and the corner's own | at least 45 deg | 77.1 deg | ss_cold | stability | met |
 | stability_cm, phase margin, same codes | at least 45 deg | 75.9 deg | ff_hot | stability | met |
-| function_tt, 1024-sample SNDR | at least 56 dB | 60.8 dB | tt, code 99 | modulator | met |
+| function_tt, 1024-sample SNDR | at least 56 dB | 63.1 dB | tt, code 99 | modulator | met |
 | power | at most 18 mW | 14.6 mW | tt, same run | modulator | met |
 | sequencer_bench, failed checks on the RTL and the netlist | 0 | 0 | Icarus, no corner | sequencer | met |
 | sequencer_reset, unknown outputs | 0 | 0 | Icarus, no corner | sequencer | met |
@@ -66,7 +68,9 @@ virtual grounds by 30 to 80 mV and starved the bank switches at ss_cold. The res
 loop filter closed through the quantizer, replay its recorded decisions through the quantizer's output inverters
 and read the ring of a small kick around that trajectory. Supply rejection is measured in the balanced rest state, where the supply's ripple reaches the
 differential output only through mismatch, so the nominal circuit reads only numerical residue and the mismatch run
-carries the figure; `make psrr-running` checks the running loop outside CI (design notes). vcm is a divider of
+carries the figure. The psrr bench drives the banks through the tuning cell, whose gates take their high level
+from the filtered gate rail as in the macro; `make psrr-running` checks the running loop outside CI (design
+notes). vcm is a divider of
 about 8.5 kOhm with 10 pF, which filters the supply's ripple; the benches still return their sources' common-mode
 current into it (`input_driver` in `signoff/pending`). At four
 crossings of the operating ranges (`make crossed`) Q at mid code falls to 35.3 with wcs passives and res1 grows at
@@ -80,7 +84,8 @@ mid code at ff, 85 C and 1.08 V, and on the ss_cold mismatch samples (`make robu
 
 ## Simulation time
 
-The whole macro has 878 sg13_lv transistor instances, 306 of them in the sequencer's kit cells and 48 in the tune gates.
+The whole macro has 881 sg13_lv transistor instances, 306 of them in the sequencer's kit cells and 51 in the tuning
+cell.
 Each PSP evaluation costs about 10.5 us and takes 90% of the run time. The macro transients run with KLU, trtol 15
 and chgtol 3e-15 (5e-16 for the wakeup bench) at reltol 1e-3 and a 1 ns maximum step. Over the first 35 decisions at tt they give the same
 decisions as a run of the same deck with 0.25 ns steps at reltol 1e-4 (a 1.6 us study window, which took 250 s with
@@ -127,8 +132,8 @@ Makefile installs into `build/venv`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: opamp, gmbias, capbank, preamp, strongarm, srlatch, dac, dac_half, bias, pdnet, tune_gate |
-| `spice/` | SPICE levels above them: integrator, res1 and res2, loop filter, quantizer, kimbp top, and the loop values generated by `make loop` |
+| `cells/` | xschem leaf cells: opamp, gmbias, capbank, preamp, strongarm, srlatch, dac, dac_half, bias, pdnet, tune_gate, gate_rail |
+| `spice/` | SPICE levels above them: integrator, res1 and res2, loop filter, quantizer, the tuning cell with its gate rail, kimbp top, and the loop values generated by `make loop` |
 | `rtl/`, `synth/` | the sequencer and its yosys script |
 | `flow/` | the sequencer's stock OpenROAD flow: its script, configuration and SDC |
 | `kimbp/` | loop synthesis, measurements and the bench commands |
