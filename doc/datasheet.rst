@@ -53,7 +53,8 @@ Ports
 -----
 
 The ports are listed in the README. The tuning code is static and is chosen once for each part and
-condition; it is the only trim.
+condition; it is the only trim. At the hot end of the range the lowest codes, which place f0 far above 8 MHz, can
+make the resonators self-oscillate, so the code chosen for the condition is set before pd is released.
 
 Operating conditions
 --------------------
@@ -112,7 +113,8 @@ Limitations
 
 The op-amps' unity-gain frequency in their integrators is 257 MHz at the least (ss_hot, code 255), below the 500
 MHz aimed at, so the lead resistors carry much of the phase correction and Q varies with the corner and
-with f0 over the code: 40.5 to 214 at rest (CI run of commit fb8c21d). The third harmonic of each op-amp at its -6 dBFS state amplitude lies
+with f0 over the code: 40.5 to 214 at rest at mid code and at the corner's own code (CI run of commit fb8c21d).
+The third harmonic of each op-amp at its -6 dBFS state amplitude lies
 58 to 79 dB below the tone (distortion bench, mid code), against the 76 dB aimed at. Q and the ring-down are judged at rest
 and around a replay of the running loop's own decisions, where Q reads 1 to 11% above rest at four corners and 17
 to 38% above at ss_hot (same run). With the DACs' decisions alternating every clock, which switches them at twice f0, res2's ring grows at every corner (trim bench).

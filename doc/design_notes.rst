@@ -320,6 +320,14 @@ Bank switches that load the virtual ground more than they lead
    faster feed-forward pair, this took the unity-gain frequency in place at ss_hot and mid code from 185 MHz to
    334 MHz (stability bench, before the gm-tracking bias).
 
+Self-oscillation at the lowest codes when hot
+   The datasheet gave Q as 40.5 to 214 over the code, while the resonator and ringdown benches judge only mid code
+   and the corner's own code. The lowest codes take the least bank capacitance and place f0 far above 8 MHz. The
+   lead of Rz, whose phase at f0 is set by Rz C and so is nearly the same at every code, then falls short of the
+   op-amps' lag, which grows with f0 and is largest when hot, so there the resonators can self-oscillate. Fix: the
+   datasheet gives the Q range at mid code and at the corner's own code, and asks that the code chosen for the
+   condition is set before pd is released.
+
 Quantizer and DAC
 -----------------
 

@@ -479,3 +479,9 @@ finding and what this tree does about it.
      - moderate
      - Stated. The datasheet asks for pd high then.
      - datasheet.
+   * - R30
+     - The datasheet's Q range read as over all codes, though only mid and own codes are judged, and the lowest
+       codes can self-oscillate when hot.
+     - moderate
+     - Stated in the datasheet.
+     - datasheet.
